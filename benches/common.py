@@ -1,0 +1,144 @@
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FAULT_PATTERNS = (
+    r"^\s*error",
+    r"fatal",
+    r"timestep too small",
+    r"simulation\(s\) aborted",
+    r"singular matrix",
+    r"transient op",
+    r"gmin stepping failed",
+    r"source stepping failed",
+    r"no such vector",
+    r"meas.*failed",
+    r"could not find",
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    iref: float
+    folder: pathlib.Path
+    header: str
+    netlist: str
+    seed: str
+
+
+def corner():
+    env = os.environ
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF",
+              "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in needed if not env.get(name)]
+    if missing:
+        raise BenchError("not run by signoff, missing " + ", ".join(missing))
+    return Corner(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]),
+                  float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_IREF"]),
+                  pathlib.Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"],
+                  env["SIGNOFF_NETLIST"], env.get("SIGNOFF_SEED", ""))
+
+
+def deck(here, name, testbench, params, control, extra=()):
+    lines = [f"* narrowgm {name} at {here.name}",
+             f".include {here.header}",
+             f".include {here.netlist}",
+             f".include {STDCELLS.replace('$PDK_ROOT', os.environ.get('PDK_ROOT', '/opt/pdk'))}",
+             f".include {ROOT / 'circuits' / 'narrowgm.spice'}",
+             f".include {ROOT / 'benches' / testbench}",
+             ".option method=gear reltol=1e-4",
+             ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+             *extra,
+             ".control",
+             "set filetype=binary",
+             *control,
+             ".endc",
+             ".end", ""]
+    path = here.folder / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def ngspice(path):
+    log = path.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(path)], stdout=out,
+                                stderr=subprocess.STDOUT, cwd=path.parent)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    text += f"\nprocess cpu seconds {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.3f}\n"
+    log.write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {path.name}, see {log}")
+    for line in text.splitlines():
+        lower = line.lower()
+        if "model issue" in lower or "unknown model type" in lower or lower.startswith(".model"):
+            continue
+        for pattern in FAULT_PATTERNS:
+            if re.search(pattern, lower):
+                raise BenchError(f"{path.name}: {line.strip()}")
+    return text
+
+
+def cpu_seconds(log):
+    return sum(float(value) for value in re.findall(r"^process cpu seconds ([0-9.]+)$", log, flags=re.M))
+
+
+def sar_control(half, alters=(), bits=6, read_at="95n"):
+    return [
+        "let code = 0",
+        f"let weight = {2 ** (bits - 1)}",
+        "while weight > 0.5",
+        "let trial = code + weight",
+        "alterparam code = $&trial",
+        "reset",
+        *alters,
+        "tran 0.2n 100n",
+        f"meas tran decision find v(cmp) at={read_at}",
+        "echo trial $&trial decision $&decision",
+        f"if decision < {half}",
+        "let code = trial",
+        "end",
+        "let weight = weight / 2",
+        "end",
+        "echo trimmed $&code",
+    ]
+
+
+def trimmed_code(log):
+    found = re.findall(r"^trimmed\s+([0-9.eE+-]+)", log, flags=re.M)
+    if not found:
+        raise BenchError("the trim printed no code")
+    return int(round(float(found[-1])))
+
+
+def check_code(code, bits=6):
+    if code <= 0 or code >= 2 ** bits - 1:
+        raise BenchError(f"trim ended on code {code}, the end of the dac range")
+
+
+def report(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+def main(run):
+    try:
+        run()
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

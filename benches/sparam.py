@@ -1,0 +1,57 @@
+import argparse
+
+from benches import common
+from measure import noise, sparam
+
+
+def small_signal(here, tag, code_lines, alters=()):
+    """Lines that set the code, power the sensor down and write the .sp and .noise data."""
+    return [
+        *code_lines,
+        "alterparam sense = 0",
+        "reset",
+        *alters,
+        "sp lin 199 0.1g 10g",
+        f"write {here.folder}/{tag}_sp.raw all",
+        "noise v(rfout) v1 lin 1 1.5g 1.5g",
+        f"write {here.folder}/{tag}_noise.raw all",
+    ]
+
+
+def figures(here, tag):
+    network = sparam.network_from_raw(here.folder / f"{tag}_sp.raw")
+    sparam.write_touchstone(network, here.folder / f"{tag}.s2p")
+    values = sparam.figures(network, f0=1.5e9, band=(0.1e9, 10e9))
+    nf = noise.nf_from_raw(here.folder / f"{tag}_noise.raw", f0=1.5e9, rs=50.0,
+                           temp_c=here.temp, source="port")
+    return {"s21_db": values["s21_db"], "s11_db": values["s11_db"],
+            "s22_db": values["s22_db"], "nf_db": nf, "k_min": values["k_min"],
+            "mu_min": values["mu_min"]}
+
+
+def run():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, help="fixed code instead of the trim")
+    args = parser.parse_args()
+    here = common.corner()
+
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+    if args.code is None:
+        control = common.sar_control(here.vdd / 2)
+        control += small_signal(here, "trimmed", ["alterparam code = $&code"])
+    else:
+        control = small_signal(here, "trimmed", [f"alterparam code = {args.code}"])
+    path = common.deck(here, "sparam", "tb_fixed_code.sp", params, control)
+    log = common.ngspice(path)
+
+    code = common.trimmed_code(log) if args.code is None else args.code
+    result = figures(here, "trimmed")
+    result["code"] = code
+    result["cpu_s"] = common.cpu_seconds(log)
+    common.report(result)
+    if args.code is None:
+        common.check_code(code)
+
+
+if __name__ == "__main__":
+    common.main(run)

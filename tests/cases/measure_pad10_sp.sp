@@ -1,0 +1,7 @@
+10 dB pad, S-parameters for a binary rawfile run
+.include measure_twoports.lib
+v1 in 0 dc 0 ac 1 portnum 1 z0 50
+v2 out 0 dc 0 ac 1 portnum 2 z0 50
+xpad in out pi_pad loss_db=10
+.sp dec 20 0.1e9 10e9
+.end
