@@ -7,7 +7,6 @@ import sys
 from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAULT_PATTERNS = (
     r"^\s*error",
     r"fatal",
@@ -56,7 +55,6 @@ def deck(here, name, testbench, params, control, extra=()):
     lines = [f"* narrowgm {name} at {here.name}",
              f".include {here.header}",
              f".include {here.netlist}",
-             f".include {STDCELLS.replace('$PDK_ROOT', os.environ.get('PDK_ROOT', '/opt/pdk'))}",
              f".include {ROOT / 'circuits' / 'narrowgm.spice'}",
              f".include {ROOT / 'benches' / testbench}",
              ".option method=gear reltol=1e-4",
@@ -98,7 +96,11 @@ def cpu_seconds(log):
     return sum(float(value) for value in re.findall(r"^process cpu seconds ([0-9.]+)$", log, flags=re.M))
 
 
-def sar_control(half, alters=(), bits=6, read_at="95n"):
+TRIAL = "tran 0.5n 60n"
+TRIAL_READ = "55n"
+
+
+def sar_control(half, alters=(), bits=6):
     return [
         "let code = 0",
         f"let weight = {2 ** (bits - 1)}",
@@ -107,8 +109,8 @@ def sar_control(half, alters=(), bits=6, read_at="95n"):
         "alterparam code = $&trial",
         "reset",
         *alters,
-        "tran 0.2n 100n",
-        f"meas tran decision find v(cmp) at={read_at}",
+        TRIAL,
+        f"meas tran decision find v(cmp) at={TRIAL_READ}",
         "echo trial $&trial decision $&decision",
         f"if decision < {half}",
         "let code = trial",

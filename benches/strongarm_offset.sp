@@ -1,91 +1,155 @@
-strongarm input-referred offset and decision time
+strongarm input-referred offset, decision time and idle current
 
 .param vcm={vdd-0.3}
-.param rsrc_a=100
-.param rsrc_b=100
+.param rsource=100
 .param vpreset=20m
+.csparam vdd_value={vdd}
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .option method=gear reltol=1e-4
 
+* supplies, the stdcells on their own so that vdd carries the comparator alone
 Vdd vdd 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
 
-* clock, rising at 10 ns and 110 ns
-Vclk clk_src 0 PULSE(0 {vdd} 10n 0.5n 0.5n 49.5n 100n)
-Rclk clk_src clk 50
+* clock through the logic_io path, rising at 10 ns and 110 ns
+Vclk clk_in 0 PULSE(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)
+Xgate clk_gated clk_in vdd_logic vdd_logic 0 sg13g2_and2_2
+Xdrive clk clk_gated vdd_logic 0 sg13g2_buf_4
 
-* sensor nodes, node a carries the test step
+* sensor nodes
+* The first cycle sees the preset step and leaves out at a known level, so
+* only the second cycle at 110 ns decides on vtest.
 Vcm_a cm_a 0 {vcm}
 Vpreset preset_a cm_a PULSE({-vpreset} 0 70n 1n 1n 1 2)
 Vtest test_a preset_a DC 0
-Ra test_a inp {rsrc_a}
+Ra test_a inp {rsource}
 Vcm_b cm_b 0 {vcm}
-Rb cm_b inn {rsrc_b}
+Rb cm_b inn {rsource}
 
 Xdut inp inn clk out vdd 0 strongarm
 
 * one stdcell input as the load
-Xload load out vdd 0 sg13g2_inv_1
+Xload load out vdd_logic 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+save v(out) v(clk) v(xdut.latch_a) v(xdut.latch_b) i(vdd)
+let failures = 0
+let half = vdd_value / 2
 
-* binary search on the cycle at 110 ns, out preset low by the first cycle
+* binary search on the second cycle, out preset low by the first
 let lo = -8m
 let hi = 8m
-repeat 9
+repeat 11
   let mid = (lo + hi) / 2
   alter vtest dc = $&mid
   tran 20p 209n
+  let vout = -1
+  let latch_a = 0
+  let latch_b = 0
   meas tran vout find v(out) at=205n
-  meas tran vsup find v(vdd) at=205n
-  set decided_high = 0
-  if vout > vsup / 2
-    set decided_high = 1
-  end
+  meas tran latch_a find v(xdut.latch_a) at=150n
+  meas tran latch_b find v(xdut.latch_b) at=150n
+  set vout_text = "$&vout"
+  set split_text = "$&latch_a - $&latch_b"
   setplot const
-  if $decided_high = 1
+  destroy all
+  let vout = $vout_text
+  let split = $split_text
+  if vout < 0
+    echo "error: transient stopped before the output was read"
+    let failures = failures + 1
+  end
+  if abs(split) < 0.8 * vdd_value
+    echo "error: latch undecided at the end of the high phase"
+    let failures = failures + 1
+  end
+  if vout > half
     let hi = mid
   else
     let lo = mid
   end
 end
 let offset = (lo + hi) / 2
-let offset_mv = offset * 1e3
 if abs(offset) > 7.9m
   echo "error: offset outside the search range"
+  let failures = failures + 1
 end
-echo "offset_mv = $&offset_mv"
+let offset_mv = offset * 1e3
 
-* decision time for 0.2 mV past the trip point, both directions
-let vover = offset + 0.2m
-alter vtest dc = $&vover
+* 0.2 mV past the trip point, rising output
+let overdrive = offset + 0.2m
+alter vtest dc = $&overdrive
 tran 20p 209n
-let half = v(vdd)[0] / 2
+let t_clk = -1
+let t_out = -1
+let idd = 1
 meas tran t_clk when v(clk)=$&half rise=2
-meas tran t_rise when v(out)=$&half rise=1 from=105n
-let rise_ns = (t_rise - t_clk) * 1e9
-set rise_text = "$&rise_ns"
+meas tran t_out when v(out)=$&half rise=1 from=105n
+meas tran idd avg i(vdd) from=185n to=205n
+set t_clk_text = "$&t_clk"
+set t_out_text = "$&t_out"
+set idd_text = "$&idd"
 setplot const
+destroy all
+if $t_clk_text < 0
+  echo "error: no clock edge in the rising run"
+  let failures = failures + 1
+end
+if $t_out_text < 0
+  echo "error: no rising output"
+  let failures = failures + 1
+end
+let rise_ns = ($t_out_text - $t_clk_text) * 1e9
+let idle_high_ua = -$idd_text * 1e6
 
-let vunder = offset - 0.2m
-alter vtest dc = $&vunder
+* 0.2 mV short of the trip point, falling output after a high preset
+let underdrive = offset - 0.2m
+alter vtest dc = $&underdrive
 alter @vpreset[pulse] = [ 20m 0 70n 1n 1n 1 2 ]
 tran 20p 209n
-let half = v(vdd)[0] / 2
+let t_clk = -1
+let t_out = -1
+let idd = 1
 meas tran t_clk when v(clk)=$&half rise=2
-meas tran t_fall when v(out)=$&half fall=1 from=105n
-meas tran idd_low avg i(vdd) from=185n to=205n
-let fall_ns = (t_fall - t_clk) * 1e9
-let rise_ns = $rise_text
+meas tran t_out when v(out)=$&half fall=1 from=105n
+meas tran idd avg i(vdd) from=185n to=205n
+set t_clk_text = "$&t_clk"
+set t_out_text = "$&t_out"
+set idd_text = "$&idd"
+setplot const
+destroy all
+if $t_clk_text < 0
+  echo "error: no clock edge in the falling run"
+  let failures = failures + 1
+end
+if $t_out_text < 0
+  echo "error: no falling output"
+  let failures = failures + 1
+end
+let fall_ns = ($t_out_text - $t_clk_text) * 1e9
+let idle_low_ua = -$idd_text * 1e6
+
 let decision_ns = rise_ns
 if fall_ns > rise_ns
   let decision_ns = fall_ns
 end
-let current_ua = -idd_low * 1e6
-echo "decision_rise_ns = $&rise_ns"
-echo "decision_fall_ns = $&fall_ns"
-echo "decision_ns = $&decision_ns"
-echo "clk_low_current_ua = $&current_ua"
+let clk_low_current_ua = idle_high_ua
+if idle_low_ua > idle_high_ua
+  let clk_low_current_ua = idle_low_ua
+end
+
+if failures > 0
+  echo "error: $&failures failed checks, figures below are void"
+else
+  echo "offset_mv = $&offset_mv"
+  echo "decision_rise_ns = $&rise_ns"
+  echo "decision_fall_ns = $&fall_ns"
+  echo "decision_ns = $&decision_ns"
+  echo "clk_low_current_ua = $&clk_low_current_ua"
+end
 .endc
 
 .end

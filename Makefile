@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all test calibration sparam requirements clean
+all: cosim
+
+include rtl/rtl.mk
+
+requirements: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+test: requirements cosim
+	$(PYTHON) -m pytest -q tests
+
+calibration: requirements cosim
+	signoff sim signoff/narrowgm.toml calibration --corner $(CORNER) --samples 0
+
+sparam: requirements
+	signoff sim signoff/narrowgm.toml sparam --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build
