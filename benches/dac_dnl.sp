@@ -1,14 +1,14 @@
-dac6 code sweep into mb at its real vbias: dnl, inl, range, compliance and settling
+dac6 linearity, range, compliance and settling into mb at its real vbias
 
-.csparam vdd_value={vdd}
+.csparam iref_value={iref}
 .option method=gear reltol=1e-4
 
 * supply and reference
 vsupply vdd 0 {vdd}
 iiref vdd iref {iref}
 
-* code bits, code_from before the ramp and code_to after it; the complements
-* follow a gate delay later, as the inverter after the buffer in logic_io
+* code bits move from code_from to code_to on the ramp. The complements
+* follow 50 ps later, like the inverter behind the buffer in logic_io.
 vcode_from code_from 0 0
 vcode_to code_to 0 0
 vramp ramp 0 dc 0 pulse(0 1 100n 100p 100p 1u 10u)
@@ -107,6 +107,11 @@ if length(i(vmeas)) <> 64
 else
   let iout = i(vmeas)
   let lsb = (iout[63] - iout[0]) / 63
+  if lsb <= 0
+    echo "error: dac output does not rise with the code"
+    let const.failures = const.failures + 1
+    let lsb = 1
+  end
   let steps = iout[1,63] - iout[0,62]
   let dnl = steps / lsb - 1
   let inl = (iout - iout[0] - vector(64) * lsb) / lsb
@@ -145,8 +150,9 @@ end
 setplot const
 destroy all
 
-* major carry, 31 up to 32 at 100 ns and back at 1100 ns, against the static
-* values; vector masks stand in for meas, whose printout would read as figures
+* major carry, 31 up to 32 at 100 ns and back at 1100 ns
+* Vector masks are used here in place of meas, because meas prints
+* name = value lines that signoff would read as figures.
 delete all
 save i(vmeas) v(gate)
 alter vcode_from dc = 31
@@ -220,6 +226,7 @@ else
   let range_ratio = i63_ua / i0_ua
   let ratio_0_18 = i0_ua / i18_ua
   let ratio_63_18 = i63_ua / i18_ua
+  let i18_error_pct = (i18_ua / (6.5e6 * iref_value) - 1) * 100
   echo "dac_i0_ua = $&i0_ua"
   echo "dac_i18_ua = $&i18_ua"
   echo "dac_i63_ua = $&i63_ua"
@@ -230,10 +237,11 @@ else
   echo "dac_range_ratio = $&range_ratio"
   echo "dac_ratio_0_18 = $&ratio_0_18"
   echo "dac_ratio_63_18 = $&ratio_63_18"
+  echo "dac_i18_error_pct = $&i18_error_pct"
   echo "vbias_63_v = $&vbias_63"
   echo "dac_unit_sat_margin_63_v = $&unit_margin"
   echo "dac_switch_sat_margin_63_v = $&switch_margin"
-  echo "dac_settle_ns = $&settle_ns"
+  echo "dac_gate_settle_ns = $&settle_ns"
   echo "dac_wrong_way_ns = $&wrong_way_ns"
   echo "dac_budget_misses = $&misses"
 end

@@ -203,12 +203,12 @@ if $failed = 0
   let vbias_step_mv = abs(v(xdut.vbias) - vbias_on) * 1e3
 
   * pmos terminal currents come out of the psp model with the nmos sign
-  let sensor_current = -@n.xdut.xsen.xmps.nsg13_lv_pmos[ise] - @n.xdut.xsen.xmps.nsg13_lv_pmos[ibe]
-  foreach device xsws xswc xswa xswb
-    let sensor_current = sensor_current - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe]
+  let sensor_current = 0
+  foreach device xsta xstb xmps xmpk
+    let sensor_current = sensor_current - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ise] - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe]
   end
-  foreach device xra xrb
-    let sensor_current = sensor_current - @n.xdut.xsen.{$device}.nr1[ibody]
+  foreach device xsws xswk xswc
+    let sensor_current = sensor_current - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe]
   end
   let comparator_current = 0
   foreach device xm5 xm6 xm7 xm8 xm9 xm10 xm12 xm14 xm17 xm21 xm24

@@ -1,0 +1,62 @@
+import dataclasses
+import re
+
+from benches import common, sparam
+
+HOT_C, COLD_C = 125.0, -40.0
+HIGH_V, LOW_V = 1.32, 1.08
+
+
+def other_extremes(here):
+    temperature = HOT_C if here.temp < (HOT_C + COLD_C) / 2 else COLD_C
+    supply = HIGH_V if here.vdd < (HIGH_V + LOW_V) / 2 else LOW_V
+    return temperature, supply
+
+
+def run():
+    here = common.corner()
+    temperature, supply = other_extremes(here)
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+
+    # trim here, hold the code at the other supply, then at the other temperature, then trim again there
+    control = ["let held = 0", *common.sar_control(here.vdd / 2)]
+    control += ["let held = code"]
+    control += sparam.small_signal(here, "trimmed", ["alterparam code = $&held"])
+    control += sparam.small_signal(here, "supply", ["alterparam code = $&held", f"alterparam vsup = {supply}"])
+
+    # reset reads .temp again, so the new temperature follows every reset
+    warm = [f"option temp = {temperature}"]
+    control += [f"alterparam vsup = {here.vdd}"]
+    control += sparam.small_signal(here, "held", ["alterparam code = $&held"], warm)
+    control += ["alterparam sense = 1"]
+    control += [line.replace("echo trimmed", "echo retrimmed") for line in common.sar_control(here.vdd / 2, warm)]
+    control += sparam.small_signal(here, "retrimmed", ["alterparam code = $&code"], warm)
+    path = common.deck(here, "retrim", "tb_fixed_code.sp", params, control)
+    log = common.ngspice(path)
+
+    code = common.trimmed_code(log)
+    found = re.findall(r"^retrimmed\s+([0-9.eE+-]+)", log, flags=re.M)
+    if not found:
+        raise common.BenchError("the trim at the other temperature printed no code")
+    retrim_code = int(round(float(found[-1])))
+
+    trimmed = sparam.figures(here, "trimmed")["s21_db"]
+    moved = dataclasses.replace(here, temp=temperature)
+    held = sparam.figures(moved, "held")["s21_db"]
+    figures = {
+        "s21_trimmed_db": trimmed,
+        "s21_held_change_db": held - trimmed,
+        "s21_retrim_change_db": sparam.figures(moved, "retrimmed")["s21_db"] - trimmed,
+        "s21_supply_change_db": sparam.figures(here, "supply")["s21_db"] - trimmed,
+        "held_slope_db_per_c": (held - trimmed) / (temperature - here.temp),
+        "code": code,
+        "code_retrim": retrim_code,
+        "cpu_s": common.cpu_seconds(log),
+    }
+    common.report(figures)
+    common.check_code(code)
+    common.check_code(retrim_code)
+
+
+if __name__ == "__main__":
+    common.main(run)
