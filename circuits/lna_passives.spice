@@ -3,30 +3,29 @@
 .subckt lna_passives rfin gate src drain rfout vcas vbias vdd vss
 
 * input: dc block, lg, bias feed
-XCDC rfin nin cap_cmim w=80u l=80u
-XLG nin gate inductor_q10 l=16.5n
-* rbias 10k keeps its noise near 0.1 dB at the gate
-XRBIAS gate vbias vss rppd w=0.5u l=19u
+XCDC rfin nin cap_cmim w=80u l=80u ; 9.6 pf, 11 ohm at 1.5 ghz in series with the 50 ohm source
+XLG nin gate inductor_q10 l=16.5n ; with ls, resonates cgs at 1.5 ghz
+XRBIAS gate vbias vss rppd w=0.5u l=19u ; 10k, adds about 0.1 db of noise at the gate
 
 * degeneration, sets the 50 ohm real part with m1's ft
-XLS src vss inductor_q10 l=0.7n
+XLS src vss inductor_q10 l=0.7n ; wt x ls sets the 50 ohm input resistance
 
 * drain tank, rl carries about two thirds of the drain conductance
-XLD vdd drain inductor_q10 l=4.4n
-XRL vdd drain vss rppd w=8u l=6u
+XLD vdd drain inductor_q10 l=4.4n ; tunes the drain node with the tap and m2 drain to 1.5 ghz
+XRL vdd drain vss rppd w=8u l=6u ; 195 ohm, two thirds of the drain conductance
 
 * capacitive tap into the 50 ohm load
-XC1 drain rfout cap_cmim w=50u l=50u
-XC2 rfout vss cap_cmim w=45u l=45u
+XC1 drain rfout cap_cmim w=50u l=50u ; 3.7 pf, tap ratio with xc2 matches 50 ohm at loaded q below 2
+XC2 rfout vss cap_cmim w=45u l=45u ; 3.0 pf, see xc1
 
 * cascode gate, dc at vdd, ac ground on chip
-XRCAS vdd vcas vss rppd w=0.5u l=19u
-XCCAS vcas vss cap_cmim w=115u l=115u
+XRCAS vdd vcas vss rppd w=0.5u l=19u ; 10k, vcas carries gate leakage only
+XCCAS vcas vss cap_cmim w=115u l=115u ; 20 pf, 5 ohm at 1.5 ghz, keeps k above 1 to 10 ghz
 
 * vbias decoupling
-XCBIAS vbias vss cap_cmim w=80u l=80u
+XCBIAS vbias vss cap_cmim w=80u l=80u ; 9.6 pf, filters the dac and holds vbias when the sensor powers down
 
 * estimated wire loads
-XCW1 nin vss cparasitic c=20f
-XCW2 rfout vss cparasitic c=30f
+XCW1 nin vss cparasitic c=20f ; route from the pad
+XCW2 rfout vss cparasitic c=30f ; route to the output pad
 .ends lna_passives
