@@ -40,8 +40,10 @@ rout rfout 0 50
 xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen clk cmp narrowgm
 ccmp cmp 0 5f
 
-* the output latch holds with clk low, so the operating point is steered off its metastable point
+* The output latch holds while clk is low. Steer the operating points off its metastable state, which
+* would draw crowbar current in the power-down figure.
 .nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}
+.ic v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vdd}
 
 .control
 set num_threads=1
@@ -195,30 +197,48 @@ if $failed = 0
   echo "node_a_63_v = $&node_a_63_v"
 
   * sensor powered down at the trimmed code
+  * Only pmos sources and n-wells of xsen and xcmp sit on vdd. Their currents are read at the end of a
+  * short transient, whose operating point holds the comparator latch through .ic.
   alterparam code = $&trimmed
   alterparam sense = 0
   reset
-  op
+  save all
+  foreach index 1 2 3 4 5 6 7 8
+    foreach device xsta xstb
+      save @n.xdut.xsen.{$device}_{$index}.nsg13_lv_pmos[ise] @n.xdut.xsen.{$device}_{$index}.nsg13_lv_pmos[ibe]
+    end
+  end
+  foreach device xmpr_1 xmpr_2 xmps xmpk xpur xswc
+    save @n.xdut.xsen.{$device}.nsg13_lv_pmos[ise] @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe]
+  end
+  foreach device xm5 xm6 xm7 xm8 xm9 xm10 xm12 xm14 xm17 xm18 xm21 xm22 xm24
+    save @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ise] @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ibe]
+  end
+  tran 1n 100n
+  let last = length(time) - 1
   let vbias_on = $vbias_text
-  let vbias_step_mv = abs(v(xdut.vbias) - vbias_on) * 1e3
+  let vbias_step_mv = abs(v(xdut.vbias)[$&last] - vbias_on) * 1e3
 
-  * pmos terminal currents come out of the psp model with the nmos sign
+  * psp reports pmos terminal currents with the nmos sign
   let sensor_current = 0
-  foreach device xsta xstb xmps xmpk
-    let sensor_current = sensor_current - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ise] - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe]
+  foreach index 1 2 3 4 5 6 7 8
+    foreach device xsta xstb
+      let sensor_current = sensor_current - @n.xdut.xsen.{$device}_{$index}.nsg13_lv_pmos[ise][$&last] - @n.xdut.xsen.{$device}_{$index}.nsg13_lv_pmos[ibe][$&last]
+    end
   end
-  foreach device xsws xswk xswc
-    let sensor_current = sensor_current - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe]
+  foreach device xmpr_1 xmpr_2 xmps xmpk xpur
+    let sensor_current = sensor_current - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ise][$&last] - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe][$&last]
   end
+  let sensor_current = sensor_current - @n.xdut.xsen.xswc.nsg13_lv_pmos[ibe][$&last]
   let comparator_current = 0
   foreach device xm5 xm6 xm7 xm8 xm9 xm10 xm12 xm14 xm17 xm21 xm24
-    let comparator_current = comparator_current - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ise] - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ibe]
+    let comparator_current = comparator_current - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ise][$&last] - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ibe][$&last]
   end
   foreach device xm18 xm22
-    let comparator_current = comparator_current - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ibe]
+    let comparator_current = comparator_current - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ibe][$&last]
   end
-  let latch_split = abs(v(xdut.xcmp.q) - v(xdut.xcmp.qb))
-  if latch_split < v(vdd) / 2
+  let latch_split = abs(v(xdut.xcmp.q)[$&last] - v(xdut.xcmp.qb)[$&last])
+  if latch_split < v(vdd)[$&last] / 2
     echo "error: comparator output latch unresolved when off"
   end
   let sensor_off_ua = sensor_current * 1e6

@@ -1,35 +1,73 @@
-* gm sensor: step network, icmp sink and rsil loads around the replicas
+.subckt gm_sensor vbias gate_a gate_b drain_a drain_b node_a node_b vbn sense_en sense_enb vdd vss
 
-.subckt gm_sensor vbias gate_a gate_b drain_a drain_b node_a node_b vbp vbn vbncas sense_en sense_enb vdd vss
+* The step current is mirrored from a local pmos reference whose nmos feed sits at the same drain
+* voltage as the icmp mirror, so icmp against istep does not follow the dac's pmos line.
 
-* istep source, one iref from four dac units' worth of pmos
-XMPS ns vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4
-XSWS gate_b sense_enb ns vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* local pmos reference, 2 x iref
+XMNR_1 nr vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 ; one iref diode finger, like every xmni finger
+XMNR_2 nr vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 ; second copy halves the reference mismatch
+XSWR_1 vpl sense_en nsw vss sg13_lv_nmos w=32u l=0.13u ng=8 ; about 10 mV at 2 x iref
+XSWR_2 nsw sense_en nr vss sg13_lv_nmos w=32u l=0.13u ng=8 ; stacked to cut the off leakage at 125 c
+XMPR_1 vpl vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=16 ; 8 um length keeps the copies within 0.3% over their drain swing
+XMPR_2 vpl vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=16 ; same as xmpr_1
+XPUR vpl sense_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the copies off, no current when on
 
-* rstep, 2 x 1.25k rppd, centre tap on vbias
-XRSB gate_b vbias vss rppd w=2u l=9.5u
-XRSA vbias gate_a vss rppd w=2u l=9.5u
+* istep source
+XMPS gate_b vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=16 ; one xmpr, one iref
 
-* istep sink, same device as the iref diode
-XSWK gate_a sense_en nk vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMNK nk vbn vss vss sg13_lv_nmos w=4u l=4u ng=1
+* step resistor, 2 x 1.25k
+XRSB gate_b vbias vss rppd w=2u l=9.5u ; 25 mV at iref
+XRSA vbias gate_a vss rppd w=2u l=9.5u ; same as xrsb
 
-* icmp sink, 50 x iref, cascoded so its drain follows the diode
-XSWC node_a sense_enb nc1 vdd sg13_lv_pmos w=40u l=0.13u ng=8
-XMNC nc1 vbncas nc2 vss sg13_lv_nmos w=100u l=0.5u ng=50
-XMNI nc2 vbn vss vss sg13_lv_nmos w=200u l=4u ng=50
+* istep sink, cascoded low-voltage mirror of a third copy
+XMPK ktop vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=16 ; one xmpr, drain near gate_b so it matches xmps
+XMKC ktop ktop kd vss sg13_lv_nmos w=64u l=2u ng=16 ; wide and long for a low cascode gate
+XMKD kd kd vss vss sg13_lv_nmos w=64u l=4u ng=16 ; w/l 16 keeps kd near 0.2 V for gate_a at 0.39 V
+XMKP kd sense_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; turns the sink off
+XSWK gate_a sense_en kdrain vss sg13_lv_nmos w=16u l=0.13u ng=4 ; the long sink leaks 0.5 uA at 125 c with its gate at 0
+XMKK kdrain ktop kmid vss sg13_lv_nmos w=64u l=2u ng=16 ; same as xmkc
+XMNK kmid kd vss vss sg13_lv_nmos w=64u l=4u ng=16 ; same as xmkd
 
-* replica drain switches
-XSWA node_a sense_enb drain_a vdd sg13_lv_pmos w=240u l=0.13u ng=48
-XSWB node_b sense_enb drain_b vdd sg13_lv_pmos w=240u l=0.13u ng=48
+* icmp sink, 50 x iref
+XSWC drain_a sense_enb nc1 vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; 1 mA with the cascode still saturated
+XMNC nc1 vdd nc2 vss sg13_lv_nmos w=90u l=0.13u ng=45 ; gate on vdd puts nc2 at the xmnr drain voltage at every corner
+XMNI nc2 vbn vss vss sg13_lv_nmos w=200u l=4u ng=50 ; 50 iref diode fingers
 
-* rsil loads, 45 ohm keeps the cascodes out of triode at 125 C
-XRA vdd node_a vss rsil w=10u l=64u
-XRB vdd node_b vss rsil w=10u l=64u
+* loads, switch on the supply side
+* The switches are part of the load. Their resistance adds to the signal and spreads less over
+* temperature than rsil, which leaves the cascodes in saturation at code 63 with ff at 125 c.
+XSTA_1 ta sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; eight copies average the per-instance length draw; 0.3 um leaks least for its resistance
+XSTA_2 ta sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTA_3 ta sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTA_4 ta sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTA_5 ta sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTA_6 ta sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTA_7 ta sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTA_8 ta sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTB_1 tb sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTB_2 tb sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTB_3 tb sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTB_4 tb sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTB_5 tb sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTB_6 tb sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTB_7 tb sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XSTB_8 tb sense_enb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; same as xsta_1
+XRA ta drain_a vss rsil w=20u l=24u ; 8.4 ohm, a third of the load at 125 c
+XRB tb drain_b vss rsil w=20u l=24u ; same as xra
+
+* node_a and drain_a are separate top-level nets; the straps carry only the comparator input current
+XLA drain_a node_a vss rsil w=1u l=1u ; minimum strap
+XLB drain_b node_b vss rsil w=1u l=1u ; same as xla
+
+* comparator input filter
+* The strongarm's clock edge kicks node a and node b unequally, because drain_a also carries the icmp
+* branch. Without these the trim lands 3 codes below the static crossing at tt.
+XCFA node_a vss cap_cmim w=63u l=63u ; 6 pf, kick below 0.1 lsb, 0.15 ns with the load
+XCFB node_b vss cap_cmim w=63u l=63u ; same as xcfa
 
 * estimated wire loads
-XCW1 node_a vss cparasitic c=20f
-XCW2 node_b vss cparasitic c=20f
-XCW3 gate_a vss cparasitic c=20f
-XCW4 gate_b vss cparasitic c=20f
+XCW1 node_a vss cparasitic c=20f ; route to the comparator
+XCW2 node_b vss cparasitic c=20f ; same as xcw1
+XCW3 gate_a vss cparasitic c=20f ; route to the replicas
+XCW4 gate_b vss cparasitic c=20f ; same as xcw3
 .ends gm_sensor

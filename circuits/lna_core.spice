@@ -23,7 +23,7 @@ XM2_7 drain vcas d1 vss sg13_lv_nmos w=50u l=0.13u ng=20 ; same as m1, so the re
 XM2_8 drain vcas d1 vss sg13_lv_nmos w=50u l=0.13u ng=20 ; same as m1, so the replica cascodes scale exactly
 
 * mb, m1/26.7, puts the typical trim near code 20
-XMB vbias vbias vss vss sg13_lv_nmos w=15u l=0.13u ng=6 ; m1/26.7, puts the tt trim at code 18
+XMB vbias vbias vss vss sg13_lv_nmos w=15u l=0.13u ng=6 ; m1/26.7, puts the tt trim at code 20
 
 * replica a, m1/2.5 as 8 x 20u
 XMA_1 da gate_a vss vss sg13_lv_nmos w=20u l=0.13u ng=8 ; m1/2.5 in 8 repeats, same finger width and l as m1
