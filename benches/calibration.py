@@ -93,6 +93,7 @@ def run():
     figures["code_error_lsb"] = abs(figures["code"] - picked)
     figures["cpu_s"] = common.cpu_seconds(log) + common.cpu_seconds(sweep_log)
     figures["cpu_power_up_s"] = common.cpu_seconds(log)
+    figures["ngspice_s"] = common.ngspice_seconds(log) + common.ngspice_seconds(sweep_log)
     common.report(figures)
     common.check_code(figures["code"])
     common.check_code(picked)

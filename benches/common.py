@@ -63,6 +63,7 @@ def deck(here, name, testbench, params, control, extra=()):
              ".control",
              "set filetype=binary",
              *control,
+             "rusage all",
              ".endc",
              ".end", ""]
     path = here.folder / f"{name}.sp"
@@ -90,6 +91,13 @@ def ngspice(path):
             if re.search(pattern, lower):
                 raise BenchError(f"{path.name}: {line.strip()}")
     return text
+
+
+def ngspice_seconds(log):
+    found = re.findall(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", log, flags=re.M)
+    if not found:
+        raise BenchError("ngspice printed no elapsed time")
+    return float(found[-1])
 
 
 def cpu_seconds(log):

@@ -7,10 +7,12 @@ HOT_C, COLD_C = 125.0, -40.0
 HIGH_V, LOW_V = 1.32, 1.08
 
 
+def farther(value, low, high):
+    return low if abs(value - low) >= abs(value - high) - 1e-9 else high
+
+
 def other_extremes(here):
-    temperature = HOT_C if here.temp < (HOT_C + COLD_C) / 2 else COLD_C
-    supply = HIGH_V if here.vdd < (HIGH_V + LOW_V) / 2 else LOW_V
-    return temperature, supply
+    return farther(here.temp, COLD_C, HOT_C), farther(here.vdd, LOW_V, HIGH_V)
 
 
 def run():

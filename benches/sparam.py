@@ -48,6 +48,7 @@ def run():
     result = figures(here, "trimmed")
     result["code"] = code
     result["cpu_s"] = common.cpu_seconds(log)
+    result["ngspice_s"] = common.ngspice_seconds(log)
     common.report(result)
     if args.code is None:
         common.check_code(code)

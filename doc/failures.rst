@@ -23,3 +23,51 @@ made with ``let`` after an analysis belongs to that analysis's plot and is
 not found once the next analysis has run. Vectors that a search keeps across
 analyses are now made before the first analysis, in the const plot, where
 later ``let`` lines update them in place.
+
+Replica cascodes in triode at ff_hot_rhigh
+------------------------------------------
+
+With PMOS enable switches between the replica drains and the rsil loads, the
+least VDS - Vdsat of the replica cascodes at code 63 was -0.083 V at
+ff_hot_rhigh (``sensor_transfer``). The switches took 0.11 V of headroom
+without adding signal. The switches now sit on the supply side of the loads,
+where their resistance is part of the load and adds to the signal, and the
+rsil was shortened to keep the total drop. The margin is now 0.090 V at that
+corner.
+
+vbias step at power-down
+------------------------
+
+At ff_hot_rhigh the Istep sink, a plain 1:1 mirror of the iref diode, sat in
+triode because the diode's Vdsat (0.40 V) was above gate_a (0.39 V). The
+sink ran 4% low, the difference flowed into vbias, and vbias stepped by
+0.60 mV when the sensor powered down. The sink is now a cascoded low-voltage
+mirror with a drain switch, and the step is 0.135 mV.
+
+Sensor current when off
+-----------------------
+
+The sensor drew 5.6 uA with sense_en low at ff_hot_rhigh, against 1 uA,
+mostly through the long sink devices and a single enable switch at 125 C.
+The local reference switch is now a stacked pair, the sink gate is pulled
+down when off, and the sink drain has its own switch. The off current is
+0.81 uA.
+
+Icmp against Istep followed the DAC's PMOS line
+-----------------------------------------------
+
+Istep was mirrored from vbp, whose NMOS feed in bias_ref has its drain at
+vbp rather than at the iref diode's voltage. The ratio then moved from 49.2
+to 50.5 over the corners. Istep now comes from a local PMOS reference fed by
+two copies of the iref diode at the same drain voltage as the Icmp mirror,
+and the ratio stays within 49.7 to 50.2.
+
+Trim three codes below the static crossing
+------------------------------------------
+
+At tt the SAR search through the comparator ended on code 17 while the
+static crossing of node A and node B lay between codes 20 and 21. At the
+clock edge the StrongARM's input pair kicked node A and node B by about
+4 mV, unequally because drain_a also carries the Icmp branch, and the
+comparator decided during the kick. A 6 pF cmim on each input node cuts the
+kick, and the search now ends on code 20, the static crossing.

@@ -1,0 +1,64 @@
+from pathlib import Path
+
+import pytest
+
+from benches import common, drift, retrim
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_inner_devices():
+    devices = drift.inner_devices(CASES / "drift_core.spice")
+    assert devices["m1"] == [f"@n.xdut.xcore.xm1_{k}.nsg13_lv_nmos" for k in range(1, 9)]
+    assert len(devices["ma"]) == 8 and len(devices["mb"]) == 8
+    assert "@n.xdut.xcore.xma_8.nsg13_lv_nmos" in devices["ma"]
+    everything = sum(devices.values(), [])
+    assert not any("xm2_" in name or name.endswith("xmb.nsg13_lv_nmos") for name in everything)
+
+
+def test_inner_devices_too_few(tmp_path):
+    text = (CASES / "drift_core.spice").read_text().replace("XMB_3 db gate_b", "XMB_3 db vbias")
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(text)
+    with pytest.raises(common.BenchError, match="fewer than 8 instances found for mb"):
+        drift.inner_devices(netlist)
+
+
+def test_alters_every_instance():
+    devices = drift.inner_devices(CASES / "drift_core.spice")
+    lines = drift.alters(devices)
+    assert len(lines) == 24
+    assert lines[0] == "alter @n.xdut.xcore.xm1_1.nsg13_lv_nmos[delvto] = 0.06"
+
+
+@pytest.mark.parametrize("code", [0, 63])
+def test_code_at_an_end_fails(code):
+    with pytest.raises(common.BenchError, match=f"code {code}"):
+        common.check_code(code)
+
+
+@pytest.mark.parametrize("code", [1, 20, 62])
+def test_code_inside(code):
+    common.check_code(code)
+
+
+def test_trimmed_code_takes_the_last():
+    log = "trial 32 decision 1.2\ntrimmed 17\ntrial 16 decision 0\ntrimmed 20\n"
+    assert common.trimmed_code(log) == 20
+    with pytest.raises(common.BenchError):
+        common.trimmed_code("trial 32 decision 1.2\n")
+
+
+def test_ngspice_seconds():
+    log = "Total elapsed time (seconds) = 1.5 \nTotal elapsed time (seconds) = 7.25 \n"
+    assert common.ngspice_seconds(log) == 7.25
+    with pytest.raises(common.BenchError):
+        common.ngspice_seconds("Total analysis time (seconds) = 3\n")
+
+
+@pytest.mark.parametrize("temp, vdd, expected", [
+    (-40, 1.08, (125, 1.32)), (125, 1.08, (-40, 1.32)), (27, 1.2, (125, 1.08)), (-40, 1.32, (125, 1.08)),
+])
+def test_other_extremes(temp, vdd, expected):
+    here = common.Corner("x", vdd, temp, 20e-6, Path("."), "", "", "")
+    assert retrim.other_extremes(here) == expected
