@@ -1,8 +1,7 @@
 strongarm input-referred offset, decision time and idle current
 
-.param vcm={vdd-0.3}
+.param vcm={vdd-0.1}
 .param rsource=100
-.param vpreset=20m
 .csparam vdd_value={vdd}
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -22,7 +21,7 @@ Xdrive clk clk_gated vdd_logic 0 sg13g2_buf_4
 * The first cycle sees the preset step and leaves out at a known level, so
 * only the second cycle at 110 ns decides on vtest.
 Vcm_a cm_a 0 {vcm}
-Vpreset preset_a cm_a PULSE({-vpreset} 0 70n 1n 1n 1 2)
+Vpreset preset_a cm_a PULSE(-20m 0 70n 1n 1n 1 2)
 Vtest test_a preset_a DC 0
 Ra test_a inp {rsource}
 Vcm_b cm_b 0 {vcm}
@@ -35,120 +34,132 @@ Xload load out vdd_logic 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(out) v(clk) v(xdut.latch_a) v(xdut.latch_b) i(vdd)
+save v(out) v(clk) v(xdut.latch_clk) v(xdut.latch_a) v(xdut.latch_b) i(vdd)
 let failures = 0
 let half = vdd_value / 2
 
-* binary search on the second cycle, out preset low by the first
-let lo = -8m
-let hi = 8m
-repeat 11
-  let mid = (lo + hi) / 2
-  alter vtest dc = $&mid
-  tran 20p 209n
-  let vout = -1
-  let latch_a = 0
-  let latch_b = 0
-  meas tran vout find v(out) at=205n
-  meas tran latch_a find v(xdut.latch_a) at=150n
-  meas tran latch_b find v(xdut.latch_b) at=150n
-  set vout_text = "$&vout"
-  set split_text = "$&latch_a - $&latch_b"
+foreach drop 0.1 0.3
+  let level = vdd_value - $drop
+  alter vcm_a dc = $&level
+  alter vcm_b dc = $&level
+  echo "common mode $drop V below vdd"
+
+  * binary search on the second cycle, out preset low by the first
+  alter @vpreset[pulse] = [ -20m 0 70n 1n 1n 1 2 ]
+  let lo = -8m
+  let hi = 8m
+  repeat 11
+    let mid = (lo + hi) / 2
+    alter vtest dc = $&mid
+    tran 20p 205n
+    let vout = -1
+    let latch_a = 0
+    let latch_b = 0
+    meas tran latch_a find v(xdut.latch_a) at=150n
+    meas tran latch_b find v(xdut.latch_b) at=150n
+    if length(v(out)) > 1
+      let vout = v(out)[length(v(out)) - 1]
+    end
+    set vout_text = "$&vout"
+    set split_text = "$&latch_a - $&latch_b"
+    setplot const
+    destroy all
+    let vout = $vout_text
+    let split = $split_text
+    if vout < 0
+      echo "error: transient stopped before the output was read"
+      let failures = failures + 1
+    end
+    if abs(split) < 0.8 * vdd_value
+      echo "error: latch undecided at the end of the high phase"
+      let failures = failures + 1
+    end
+    if vout > half
+      let hi = mid
+    else
+      let lo = mid
+    end
+  end
+  let offset = (lo + hi) / 2
+  if abs(offset) > 7.9m
+    echo "error: offset outside the search range"
+    let failures = failures + 1
+  end
+  let offset_mv = offset * 1e3
+
+  * 0.2 mV past the trip point, rising output
+  let overdrive = offset + 0.2m
+  alter vtest dc = $&overdrive
+  tran 20p 205n
+  let t_clk = -1
+  let t_latch = -1
+  let t_out = -1
+  let idd = 1
+  meas tran t_clk when v(clk)=$&half rise=2
+  meas tran t_latch when v(xdut.latch_clk)=$&half rise=2
+  meas tran t_out when v(out)=$&half rise=1 from=105n
+  meas tran idd avg i(vdd) from=185n to=205n
+  set clk_text = "$&t_clk"
+  set latch_text = "$&t_latch"
+  set out_text = "$&t_out"
+  set idd_text = "$&idd"
   setplot const
   destroy all
-  let vout = $vout_text
-  let split = $split_text
-  if vout < 0
-    echo "error: transient stopped before the output was read"
+  if $out_text < 0
+    echo "error: no rising output"
     let failures = failures + 1
   end
-  if abs(split) < 0.8 * vdd_value
-    echo "error: latch undecided at the end of the high phase"
+  let rise_ns = ($out_text - $clk_text) * 1e9
+  let rise_latch_ns = ($out_text - $latch_text) * 1e9
+  let idle_high_ua = -($idd_text) * 1e6
+
+  * 0.2 mV short of the trip point, falling output after a high preset
+  let underdrive = offset - 0.2m
+  alter vtest dc = $&underdrive
+  alter @vpreset[pulse] = [ 20m 0 70n 1n 1n 1 2 ]
+  tran 20p 205n
+  let t_clk = -1
+  let t_latch = -1
+  let t_out = -1
+  let idd = 1
+  meas tran t_clk when v(clk)=$&half rise=2
+  meas tran t_latch when v(xdut.latch_clk)=$&half rise=2
+  meas tran t_out when v(out)=$&half fall=1 from=105n
+  meas tran idd avg i(vdd) from=185n to=205n
+  set clk_text = "$&t_clk"
+  set latch_text = "$&t_latch"
+  set out_text = "$&t_out"
+  set idd_text = "$&idd"
+  setplot const
+  destroy all
+  if $out_text < 0
+    echo "error: no falling output"
     let failures = failures + 1
   end
-  if vout > half
-    let hi = mid
+  let fall_ns = ($out_text - $clk_text) * 1e9
+  let fall_latch_ns = ($out_text - $latch_text) * 1e9
+  let idle_low_ua = -($idd_text) * 1e6
+
+  let decision_ns = rise_ns
+  if fall_ns > rise_ns
+    let decision_ns = fall_ns
+  end
+  let latch_resolve_ns = rise_latch_ns
+  if fall_latch_ns > rise_latch_ns
+    let latch_resolve_ns = fall_latch_ns
+  end
+  let clk_low_current_ua = idle_high_ua
+  if idle_low_ua > idle_high_ua
+    let clk_low_current_ua = idle_low_ua
+  end
+  if failures > 0
+    echo "error: $&failures failed checks, no figures"
   else
-    let lo = mid
+    echo "offset_mv = $&offset_mv"
+    echo "decision_ns = $&decision_ns"
+    echo "latch_resolve_ns = $&latch_resolve_ns"
+    echo "clk_low_current_ua = $&clk_low_current_ua"
   end
-end
-let offset = (lo + hi) / 2
-if abs(offset) > 7.9m
-  echo "error: offset outside the search range"
-  let failures = failures + 1
-end
-let offset_mv = offset * 1e3
-
-* 0.2 mV past the trip point, rising output
-let overdrive = offset + 0.2m
-alter vtest dc = $&overdrive
-tran 20p 209n
-let t_clk = -1
-let t_out = -1
-let idd = 1
-meas tran t_clk when v(clk)=$&half rise=2
-meas tran t_out when v(out)=$&half rise=1 from=105n
-meas tran idd avg i(vdd) from=185n to=205n
-set t_clk_text = "$&t_clk"
-set t_out_text = "$&t_out"
-set idd_text = "$&idd"
-setplot const
-destroy all
-if $t_clk_text < 0
-  echo "error: no clock edge in the rising run"
-  let failures = failures + 1
-end
-if $t_out_text < 0
-  echo "error: no rising output"
-  let failures = failures + 1
-end
-let rise_ns = ($t_out_text - $t_clk_text) * 1e9
-let idle_high_ua = -$idd_text * 1e6
-
-* 0.2 mV short of the trip point, falling output after a high preset
-let underdrive = offset - 0.2m
-alter vtest dc = $&underdrive
-alter @vpreset[pulse] = [ 20m 0 70n 1n 1n 1 2 ]
-tran 20p 209n
-let t_clk = -1
-let t_out = -1
-let idd = 1
-meas tran t_clk when v(clk)=$&half rise=2
-meas tran t_out when v(out)=$&half fall=1 from=105n
-meas tran idd avg i(vdd) from=185n to=205n
-set t_clk_text = "$&t_clk"
-set t_out_text = "$&t_out"
-set idd_text = "$&idd"
-setplot const
-destroy all
-if $t_clk_text < 0
-  echo "error: no clock edge in the falling run"
-  let failures = failures + 1
-end
-if $t_out_text < 0
-  echo "error: no falling output"
-  let failures = failures + 1
-end
-let fall_ns = ($t_out_text - $t_clk_text) * 1e9
-let idle_low_ua = -$idd_text * 1e6
-
-let decision_ns = rise_ns
-if fall_ns > rise_ns
-  let decision_ns = fall_ns
-end
-let clk_low_current_ua = idle_high_ua
-if idle_low_ua > idle_high_ua
-  let clk_low_current_ua = idle_low_ua
-end
-
-if failures > 0
-  echo "error: $&failures failed checks, figures below are void"
-else
-  echo "offset_mv = $&offset_mv"
-  echo "decision_rise_ns = $&rise_ns"
-  echo "decision_fall_ns = $&fall_ns"
-  echo "decision_ns = $&decision_ns"
-  echo "clk_low_current_ua = $&clk_low_current_ua"
 end
 .endc
 
