@@ -197,8 +197,9 @@ if $failed = 0
   echo "node_a_63_v = $&node_a_63_v"
 
   * sensor powered down at the trimmed code
-  * Only pmos sources and n-wells of xsen and xcmp sit on vdd. Their currents are read at the end of a
-  * short transient, whose operating point holds the comparator latch through .ic.
+  * Only pmos sources and n-wells of xsen sit on vdd. Their currents are read at the end of a
+  * short transient, whose operating point holds the comparator latch through .ic. The
+  * comparator's own share is measured by strongarm_offset with a supply of its own.
   alterparam code = $&trimmed
   alterparam sense = 0
   reset
@@ -210,9 +211,6 @@ if $failed = 0
   end
   foreach device xmpr_1 xmpr_2 xmps xmpk xpur xswc
     save @n.xdut.xsen.{$device}.nsg13_lv_pmos[ise] @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe]
-  end
-  foreach device xm5 xm6 xm7 xm8 xm9 xm10 xm12 xm14 xm17 xm18 xm21 xm22 xm24
-    save @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ise] @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ibe]
   end
   tran 1n 100n
   let last = length(time) - 1
@@ -230,23 +228,12 @@ if $failed = 0
     let sensor_current = sensor_current - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ise][$&last] - @n.xdut.xsen.{$device}.nsg13_lv_pmos[ibe][$&last]
   end
   let sensor_current = sensor_current - @n.xdut.xsen.xswc.nsg13_lv_pmos[ibe][$&last]
-  let comparator_current = 0
-  foreach device xm5 xm6 xm7 xm8 xm9 xm10 xm12 xm14 xm17 xm21 xm24
-    let comparator_current = comparator_current - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ise][$&last] - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ibe][$&last]
-  end
-  foreach device xm18 xm22
-    let comparator_current = comparator_current - @n.xdut.xcmp.{$device}.nsg13_lv_pmos[ibe][$&last]
-  end
   let latch_split = abs(v(xdut.xcmp.q)[$&last] - v(xdut.xcmp.qb)[$&last])
   if latch_split < v(vdd)[$&last] / 2
     echo "error: comparator output latch unresolved when off"
   end
   let sensor_off_ua = sensor_current * 1e6
-  let comparator_off_ua = comparator_current * 1e6
-  let sense_off_ua = sensor_off_ua + comparator_off_ua
   echo "sensor_off_ua = $&sensor_off_ua"
-  echo "comparator_off_ua = $&comparator_off_ua"
-  echo "sense_off_ua = $&sense_off_ua"
   echo "vbias_step_mv = $&vbias_step_mv"
 end
 .endc

@@ -155,7 +155,11 @@ foreach drop 0.1 0.3
   if failures > 0
     echo "error: $&failures failed checks, no figures"
   else
-    echo "offset_mv = $&offset_mv"
+    if $drop < 0.2
+      echo "offset_mv = $&offset_mv"
+    else
+      echo "offset_low_cm_mv = $&offset_mv"
+    end
     echo "decision_ns = $&decision_ns"
     echo "latch_resolve_ns = $&latch_resolve_ns"
     echo "clk_low_current_ua = $&clk_low_current_ua"
