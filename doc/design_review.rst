@@ -27,18 +27,22 @@ README.
      - blocks the spread goals
      - 8-unit base. Mb is sized so that the tt trim lands at code 18. A trim
        or sweep that ends on code 0 or 63 fails its bench.
-     - ``sparam`` and ``calibration`` print the code at every corner (6 at
-       ff_cold_rhigh to 41 at ss_hot_rlow); ``dac_dnl``; ``drift`` checks
-       both of its trims.
+     - ``sparam`` and ``calibration`` print the code at every corner (9 at
+       ff_cold_rhigh to 43 at ss_hot_rlow, 20 at tt); rows ``dac_dnl`` and
+       ``dac_compliance``; ``drift`` checks both of its trims (code 52
+       after the shift).
    * - DR-2
      - The rsil drop needed for 1.5 mV per LSB pushes the replica cascodes
        into triode at the hot corners, so the loop trims to a wrong gm that
        the 1 LSB row cannot see.
      - blocks calibration and spread at the hot corners
-     - rsil loads of about 45 ohm, drop kept below the cascode threshold
-       less 50 mV, signal of at least 0.4 mV per LSB at ss_cold_rlow.
-     - ``sensor_transfer`` at ss_hot_rlow, ff_hot_rhigh and ss_cold_rlow,
-       at the trimmed code and code 63.
+     - The enable switches sit on the supply side of the rsil loads, where
+       their drop adds to the signal. The least VDS - Vdsat at code 63 is
+       0.090 V (ff_hot_rhigh) and the signal 0.55 mV per LSB at
+       ss_cold_rlow.
+     - Rows ``sensor_headroom`` and ``sensor_signal`` on
+       ``sensor_transfer`` at every corner, at the crossing and at
+       code 63.
    * - DR-3
      - Corners that pair ss with high rppd move the uncalibrated gain so
        little that the spread goals pass with no loop at all.
@@ -76,15 +80,17 @@ README.
      - Icmp's drain sits at node A while the iref diode sits far lower, so
        a plain mirror moves Icmp/Istep by 6 to 21%.
      - costs margin
-     - Icmp sink cascoded from a diode stack that holds its drain near the
-       iref diode's voltage, mirror L of 4 um.
-     - ``sensor_transfer`` prints Icmp/Istep at each corner.
+     - Icmp sink cascoded, mirror L of 4 um. Istep comes from a local
+       PMOS reference fed at the Icmp mirror's drain voltage. The ratio
+       stays within 49.68 to 50.12.
+     - Row ``sensor_ratio`` on ``sensor_transfer`` at every corner.
    * - DR-8
      - vcas had no source.
      - plan gap
      - vcas is vdd through rppd with a cmim to vss, shared by M2 and the
        replica cascodes.
-     - ``sensor_transfer`` and ``sparam`` at the hot corners.
+     - Rows ``sensor_headroom`` and ``sensor_drain_offset`` and ``sparam``
+       at the hot corners.
    * - DR-9
      - M1's source carries the drop of Ls's series resistance, which the
        replicas lack, so M1 runs about 1.7% below the sensed gm.
@@ -95,18 +101,22 @@ README.
      - Enable switches at the gates of the Icmp mirror recharge large gate
        capacitance from 20 uA and disturb vbias.
      - minor
-     - Enable switches sit in the drains.
-     - ``calibration`` (8-cycle settle per trial, code against the sweep).
+     - Enable switches sit in the drain paths (supply side of the loads,
+       the Icmp drain and the Istep sink drain), never at a mirror gate.
+     - ``calibration`` (code equal to the sweep at every corner and
+       sample) and row ``vbias_step``.
    * - R2-1
-     - The trim is taken at one temperature and supply and held. A part
-       trimmed at -40 C that warms to 125 C runs on a fixed code, which
-       loses about 2 dB.
-     - breaks the spread row in use
-     - A new trim is started by a low pulse on ``rst_n``. The temperature and
-       supply change that requires it is not derived yet.
-     - Not built: the runs that trim at one extreme and measure at the other
-       are listed in ``signoff/pending``. ``sparam_fixed`` shows the size of
-       the effect across corners.
+     - The trim is taken at one temperature and supply and then held. A part
+       trimmed at -40 C that warms to 125 C runs on a stale code, estimated
+       to lose about 2 dB.
+     - costs spread margin in use
+     - A new trim is started by a low pulse on ``rst_n``. With the code held,
+       ``retrim`` moved S21 by at most 0.63 dB over the temperature range
+       and 0.92 dB over the supply range, so the README asks for a new trim
+       after a change of 0.1 V or 100 C.
+     - ``retrim`` at every corner: row ``retrim_recovered`` and the stretch
+       rows on the held code. Trims at one extreme measured at every other
+       pairing are not run yet and are listed in ``signoff/pending``.
    * - R2-2
      - At 125 C a noise figure referred to the deck temperature reads 4.0 dB
        where the 290 K figure is 4.9 dB.

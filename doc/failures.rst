@@ -71,3 +71,23 @@ clock edge the StrongARM's input pair kicked node A and node B by about
 4 mV, unequally because drain_a also carries the Icmp branch, and the
 comparator decided during the kick. A 6 pF cmim on each input node cuts the
 kick, and the search now ends on code 20, the static crossing.
+
+First-cut comparator offset
+---------------------------
+
+The first comparator was a plain StrongARM latch with a 96 um2 input pair.
+A 5 mV threshold shift on one latch device moved the input offset by 4.4 mV
+with the inputs at vdd - 0.3 V (``strongarm_offset`` at tt), which puts the
+latch's share of the offset sigma near 4.8 mV against the 1 mV budget. With
+the inputs within 0.1 V of vdd the input pair leaves saturation about when
+the latch turns on, so the pair gives the latch little gain. Two
+resistor-loaded preamps now sit ahead of the latch, which fires on a clock
+delayed by about 10 ns. The offset sigma over 10 samples is 0.47 mV.
+
+Comparator output glitch at ff_hot_rhigh
+----------------------------------------
+
+At ff_hot_rhigh both latch nodes paused near 0.44 V on a decision, so the
+set and clear inverters rose together and the output glitched for about
+1 ns. The set and clear inverters now have a low threshold and the latch
+PMOS devices are twice the NMOS width.
