@@ -37,9 +37,9 @@ current. Once the code is held, the sensor and comparator are powered down.
 | lna_passives | circuits/lna_passives.spice | Cdc, Lg, Rbias, Ls, Ld, RL, tap C1 and C2, vcas feed and decoupling, vbias decoupling |
 | inductor_q10 | circuits/inductor_q10.spice | lumped inductor with Q 10 at 1.5 GHz |
 | dac6 | circuits/dac6.spice | 8-unit base and 6-bit binary PMOS current steering, unit iref/4 |
-| gm_sensor | circuits/gm_sensor.spice | Rstep network with its source and sink, rsil loads, cascoded Icmp sink, drain enable switches |
-| strongarm | circuits/strongarm.spice | StrongARM latch, SR latch and output driver |
-| bias_ref | circuits/bias_ref.spice | iref diode and the gate lines for dac6 and gm_sensor |
+| gm_sensor | circuits/gm_sensor.spice | Rstep network with its local step reference, source and sink, rsil loads with supply-side enable switches, cascoded Icmp sink, comparator input filter |
+| strongarm | circuits/strongarm.spice | two resistor-loaded preamps, StrongARM latch on a delayed clock, SR latch and output driver |
+| bias_ref | circuits/bias_ref.spice | iref diode, whose gate line also feeds gm_sensor, and the PMOS gate line for dac6 |
 | logic_io | circuits/logic_io.spice | sg13g2_stdcell buffers between the controller and the analog blocks |
 | narrowgm | circuits/narrowgm.spice | top level, wiring only |
 | sar_ctrl | rtl/sar_ctrl.sv | SAR controller, run in ngspice through d_cosim |
@@ -48,7 +48,7 @@ current. Once the code is held, the sensor and comparator are powered down.
 
 Every figure below is from the schematic (transistors, estimated wire
 loads, no extraction), made by `signoff run signoff/narrowgm.toml` in
-`.ci/run` on a clean clone on 2026-12-24. The corners are the locked ones
+the final `.ci/run` on a clean clone on 2026-12-24. The corners are the locked ones
 (tt, ss_hot_rlow, ss_cold_rlow, ff_cold_rhigh, ff_hot_rhigh) and the
 mismatch run is 10 fixed-seed samples at tt.
 
@@ -117,16 +117,20 @@ delay of the latch clock, inside the 50 ns high phase.
 
 ## CPU time
 
-ngspice's own elapsed time for one run at tt in the run above, on one
-thread:
+ngspice's own elapsed time for one run at tt in the final `.ci/run`, on one
+thread, with the other seven cores busy with runs of their own:
 
 | Run | Time | Budget |
 |---|---|---|
-| calibration (power-up transient 111 s, 64-code sweep 92 s) | 203 s | 4 CPU minutes |
-| sparam (six SAR trials, .sp and .noise) | 9.6 s | 2 CPU minutes |
+| calibration (power-up transient 123 s, 64-code sweep 104 s) | 228 s | 4 CPU minutes |
+| sparam (six SAR trials, .sp and .noise) | 10.4 s | 2 CPU minutes |
 
-The calibration run took 192 to 218 s at the other corners. The whole of
-`.ci/run` took about 15 minutes on 8 cores.
+The process CPU time that the bench takes from the operating system agrees
+within 1 s. Over every corner and sample of that run the calibration took
+212 to 251 s, above the 240 s budget at ss_cold_rlow (251 s) and
+ff_cold_rhigh (249 s). An earlier run of the same circuit with fewer
+parallel jobs took 192 to 217 s. The sparam runs took 9.3 to 15.5 s. The
+signoff part of `.ci/run` took 13 minutes on 8 cores.
 
 ## Set-up and use
 
