@@ -8,8 +8,9 @@ severity, the fix taken in the design and the run of this project that covers
 it. Runs named ``sparam``, ``sparam_fixed``, ``calibration`` and ``drift`` are
 benches of ``signoff/narrowgm.toml`` and run at every locked corner in CI.
 ``dac_dnl``, ``sensor_transfer`` and ``strongarm_offset`` are block benches of
-the same file, run by hand with ``signoff sim`` at the corners named in the
-README.
+the same file, also run by CI through rows of the project's own. Figures
+in the table are from the schematic, in the final ``.ci/run`` that the
+README's results come from.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry records a failure met while the design was built, its cause and
-the fix that is in the design now.
+the fix that is in the design now. Figures are from the schematic, from the
+bench named in the entry, run with ``signoff sim`` at the corner given.
 
 Drift check rejected a working shift
 ------------------------------------
