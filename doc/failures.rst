@@ -66,10 +66,10 @@ and the ratio stays within 49.7 to 50.2.
 Trim three codes below the static crossing
 ------------------------------------------
 
-At tt the SAR search through the comparator ended on code 17 while the
-static crossing of node A and node B lay between codes 20 and 21. At the
+At tt the SAR search through the comparator (``sparam``) ended on code 17
+while the static crossing (``sensor_transfer``) of node A and node B lay between codes 20 and 21. At the
 clock edge the StrongARM's input pair kicked node A and node B by about
-4 mV, unequally because drain_a also carries the Icmp branch, and the
+4 mV (a transient of the ``sparam`` deck held at code 19), unequally because drain_a also carries the Icmp branch, and the
 comparator decided during the kick. A 6 pF cmim on each input node cuts the
 kick, and the search now ends on code 20, the static crossing.
 
