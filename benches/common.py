@@ -108,7 +108,7 @@ TRIAL = "tran 0.5n 60n"
 TRIAL_READ = "55n"
 
 
-def sar_control(half, alters=(), bits=6):
+def sar_control(half, alters=(), bits=6, label="trimmed"):
     return [
         "let code = 0",
         f"let weight = {2 ** (bits - 1)}",
@@ -125,14 +125,14 @@ def sar_control(half, alters=(), bits=6):
         "end",
         "let weight = weight / 2",
         "end",
-        "echo trimmed $&code",
+        f"echo {label} $&code",
     ]
 
 
-def trimmed_code(log):
-    found = re.findall(r"^trimmed\s+([0-9.eE+-]+)", log, flags=re.M)
+def trimmed_code(log, label="trimmed"):
+    found = re.findall(rf"^{label}\s+([0-9.eE+-]+)", log, flags=re.M)
     if not found:
-        raise BenchError("the trim printed no code")
+        raise BenchError(f"the trim printed no code under '{label}'")
     return int(round(float(found[-1])))
 
 

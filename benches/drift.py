@@ -67,16 +67,13 @@ def run():
     control += sparam.small_signal(here, "fresh", ["alterparam code = $&fresh"])
     control += sparam.small_signal(here, "shifted", ["alterparam code = $&fresh"], shift)
     control += ["alterparam sense = 1"]
-    control += [line.replace("echo trimmed", "echo retrimmed") for line in common.sar_control(here.vdd / 2, shift)]
+    control += common.sar_control(here.vdd / 2, shift, label="retrimmed")
     control += sparam.small_signal(here, "retrimmed", ["alterparam code = $&code"], shift)
     path = common.deck(here, "drift", "tb_fixed_code.sp", params, control)
     log = common.ngspice(path)
 
     fresh_code = common.trimmed_code(log)
-    found = re.findall(r"^retrimmed\s+([0-9.eE+-]+)", log, flags=re.M)
-    if not found:
-        raise common.BenchError("the second trim printed no code")
-    drift_code = int(round(float(found[-1])))
+    drift_code = common.trimmed_code(log, "retrimmed")
 
     fresh_ids, fresh_gm = read_point(log, "fresh_point")
     shifted_ids, shifted_gm = read_point(log, "shifted_point")

@@ -1,5 +1,4 @@
 import dataclasses
-import re
 
 from benches import common, sparam
 
@@ -31,16 +30,13 @@ def run():
     control += [f"alterparam vsup = {here.vdd}"]
     control += sparam.small_signal(here, "held", ["alterparam code = $&held"], warm)
     control += ["alterparam sense = 1"]
-    control += [line.replace("echo trimmed", "echo retrimmed") for line in common.sar_control(here.vdd / 2, warm)]
+    control += common.sar_control(here.vdd / 2, warm, label="retrimmed")
     control += sparam.small_signal(here, "retrimmed", ["alterparam code = $&code"], warm)
     path = common.deck(here, "retrim", "tb_fixed_code.sp", params, control)
     log = common.ngspice(path)
 
     code = common.trimmed_code(log)
-    found = re.findall(r"^retrimmed\s+([0-9.eE+-]+)", log, flags=re.M)
-    if not found:
-        raise common.BenchError("the trim at the other temperature printed no code")
-    retrim_code = int(round(float(found[-1])))
+    retrim_code = common.trimmed_code(log, "retrimmed")
 
     trimmed = sparam.figures(here, "trimmed")["s21_db"]
     moved = dataclasses.replace(here, temp=temperature)

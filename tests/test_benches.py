@@ -62,3 +62,12 @@ def test_ngspice_seconds():
 def test_other_extremes(temp, vdd, expected):
     here = common.Corner("x", vdd, temp, 20e-6, Path("."), "", "", "")
     assert retrim.other_extremes(here) == expected
+
+
+def test_trimmed_code_by_label():
+    log = "trimmed 20\nretrimmed 52\n"
+    assert common.trimmed_code(log) == 20
+    assert common.trimmed_code(log, "retrimmed") == 52
+    with pytest.raises(common.BenchError, match="retrimmed"):
+        common.trimmed_code("trimmed 20\n", "retrimmed")
+    assert common.sar_control(0.6, label="retrimmed")[-1] == "echo retrimmed $&code"
