@@ -122,15 +122,15 @@ thread, with the other seven cores busy with runs of their own:
 
 | Run | Time | Budget |
 |---|---|---|
-| calibration (power-up transient 123 s, 64-code sweep 104 s) | 228 s | 4 CPU minutes |
-| sparam (six SAR trials, .sp and .noise) | 10.4 s | 2 CPU minutes |
+| calibration (power-up transient 107 s, 64-code sweep 88 s) | 194 s | 4 CPU minutes |
+| sparam (six SAR trials, .sp and .noise) | 9.7 s | 2 CPU minutes |
 
 The process CPU time that the bench takes from the operating system agrees
 within 1 s. Over every corner and sample of that run the calibration took
-212 to 251 s, above the 240 s budget at ss_cold_rlow (251 s) and
-ff_cold_rhigh (249 s). An earlier run of the same circuit with fewer
-parallel jobs took 192 to 217 s. The sparam runs took 9.3 to 15.5 s. The
-signoff part of `.ci/run` took 13 minutes on 8 cores.
+182 to 218 s and the sparam runs 8.5 to 10.6 s. The margin on the
+calibration budget is thin: the CI run before it, on the same circuit,
+took 212 to 251 s, above 240 s at ss_cold_rlow (251 s) and ff_cold_rhigh
+(249 s). The signoff part of `.ci/run` took 13 minutes on 8 cores.
 
 ## Set-up and use
 
