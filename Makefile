@@ -5,6 +5,7 @@ CORNER ?= tt
 all: cosim
 
 include rtl/rtl.mk
+-include layout/layout.mk
 
 requirements: build/requirements.stamp
 

@@ -65,11 +65,4 @@ XMBC_6 drain_b vcas db vss sg13_lv_nmos w=20u l=0.13u ng=8 ; same as xmac
 XMBC_7 drain_b vcas db vss sg13_lv_nmos w=20u l=0.13u ng=8 ; same as xmac
 XMBC_8 drain_b vcas db vss sg13_lv_nmos w=20u l=0.13u ng=8 ; same as xmac
 
-* estimated wire loads
-XCW1 gate vss cparasitic c=30f ; gate route from lg
-XCW2 d1 vss cparasitic c=20f ; m1 to m2 route
-XCW3 drain vss cparasitic c=30f ; drain route to ld, rl and c1
-XCW4 src vss cparasitic c=20f ; source route to ls
-XCW5 da vss cparasitic c=10f ; replica a internal route
-XCW6 db vss cparasitic c=10f ; replica b internal route
 .ends lna_core

@@ -28,4 +28,7 @@ XCBIAS vbias vss cap_cmim w=80u l=80u ; 9.6 pf, filters the dac and holds vbias 
 * estimated wire loads
 XCW1 nin vss cparasitic c=20f ; route from the pad
 XCW2 rfout vss cparasitic c=30f ; route to the output pad
+XCW3 gate vss cparasitic c=20f ; lg to the core's gate pin
+XCW4 drain vss cparasitic c=30f ; core's drain pin to ld, rl and c1
+XCW5 src vss cparasitic c=20f ; core's source pin to ls
 .ends lna_passives
