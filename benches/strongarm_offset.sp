@@ -4,7 +4,6 @@ strongarm input-referred offset, decision time and idle current
 .param rsource=100
 .csparam vdd_value={vdd}
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .option method=gear reltol=1e-4
 

@@ -10,9 +10,9 @@ XRBIAS gate vbias vss rppd w=0.5u l=19u ; 10k, adds about 0.1 db of noise at the
 * degeneration, sets the 50 ohm real part with m1's ft
 XLS src vss inductor_q10 l=0.7n ; wt x ls sets the 50 ohm input resistance
 
-* drain tank, rl carries about two thirds of the drain conductance
+* drain tank, rl about 40% of the drain conductance
 XLD vdd drain inductor_q10 l=4.4n ; tunes the drain node with the tap and m2 drain to 1.5 ghz
-XRL vdd drain vss rppd w=8u l=6u ; 195 ohm, two thirds of the drain conductance
+XRL vdd drain vss rppd w=8u l=6u ; 195 ohm, about 5.1 of the 13 ms at the drain, the tap load most of the rest
 
 * capacitive tap into the 50 ohm load
 XC1 drain rfout cap_cmim w=50u l=50u ; 3.7 pf, tap ratio with xc2 matches 50 ohm at loaded q below 2

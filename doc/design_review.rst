@@ -26,7 +26,7 @@ README's results come from.
        search at code 63 at ss, 125 C, low rppd and 18 uA, and the SAR and the
        sweep agree on the wrong code.
      - blocks the spread goals
-     - 8-unit base. Mb is sized so that the tt trim lands at code 18. A trim
+     - 8-unit base. Mb is sized so that the tt trim lands at code 20. A trim
        or sweep that ends on code 0 or 63 fails its bench.
      - ``sparam`` and ``calibration`` print the code at every corner (9 at
        ff_cold_rhigh to 43 at ss_hot_rlow, 20 at tt); rows ``dac_dnl`` and
@@ -58,9 +58,9 @@ README's results come from.
      - The shift is altered on the inner PSP instances, found by their gate
        nets (``gate``, ``gate_a``, ``gate_b``) in the netlist the bench is
        given.
-     - ``drift`` fails unless M1's current at the fresh code falls by a
-       value between the tangent estimates gm x 60 mV at both ends of the
-       shift.
+     - ``drift`` fails unless M1's current at the fresh code falls by
+       at least 0.9 times gm after the shift x 60 mV and at most 1.1 times
+       the fresh gm x 60 mV.
    * - DR-5
      - S21 follows about gm^0.65, RL carries only part of the drain
        conductance, Cox and the output Q were missing from the spread
@@ -102,8 +102,11 @@ README's results come from.
      - Enable switches at the gates of the Icmp mirror recharge large gate
        capacitance from 20 uA and disturb vbias.
      - minor
-     - Enable switches sit in the drain paths (supply side of the loads,
-       the Icmp drain and the Istep sink drain), never at a mirror gate.
+     - The Icmp sink and the rsil loads are switched in their drain paths,
+       so the 200 um Icmp mirror gate is never recharged. The local step
+       reference and the Istep sink are switched at small gate lines
+       (``XPUR`` holds vpl at vdd, ``XMKP`` holds kd at vss) and by drain
+       switches (``XSWR``, ``XSWK``).
      - ``calibration`` (code equal to the sweep at every corner and
        sample) and row ``vbias_step``.
    * - R2-1

@@ -52,7 +52,7 @@ The sensor drew 5.6 uA with sense_en low at ff_hot_rhigh, against 1 uA,
 mostly through the long sink devices and a single enable switch at 125 C.
 The local reference switch is now a stacked pair, the sink gate is pulled
 down when off, and the sink drain has its own switch. The off current is
-0.81 uA.
+0.709 uA at ff_hot_rhigh in the final CI run of the schematic.
 
 Icmp against Istep followed the DAC's PMOS line
 -----------------------------------------------
@@ -61,7 +61,8 @@ Istep was mirrored from vbp, whose NMOS feed in bias_ref has its drain at
 vbp rather than at the iref diode's voltage. The ratio then moved from 49.2
 to 50.5 over the corners. Istep now comes from a local PMOS reference fed by
 two copies of the iref diode at the same drain voltage as the Icmp mirror,
-and the ratio stays within 49.7 to 50.2.
+and the ratio stays within 49.68 to 50.12 over the corners in the final CI
+run of the schematic.
 
 Trim three codes below the static crossing
 ------------------------------------------

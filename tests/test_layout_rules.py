@@ -1,0 +1,155 @@
+import klayout.db as db
+import pytest
+
+from measure import layout_rules
+from measure.errors import MeasureError
+
+
+def box(cell, layout, pair, left, bottom, right, top):
+    cell.shapes(layout.layer(*pair)).insert(db.DBox(left, bottom, right, top))
+
+
+def gate_finger(cell, layout, x, net):
+    # one finger: poly over activ, poly up to a contact under a labelled metal1 pad
+    box(cell, layout, layout_rules.ACTIV, x - 0.3, 0.0, x + 0.3, 2.5)
+    box(cell, layout, layout_rules.GATPOLY, x - 0.065, -0.2, x + 0.065, 3.2)
+    box(cell, layout, layout_rules.GATPOLY, x - 0.15, 2.9, x + 0.15, 3.2)
+    box(cell, layout, layout_rules.CONT, x - 0.08, 2.97, x + 0.08, 3.13)
+    box(cell, layout, (8, 0), x - 0.13, 2.92, x + 0.13, 3.18)
+    cell.shapes(layout.layer(8, 0)).insert(db.DText(net, db.DTrans(db.DVector(x, 3.05))))
+
+
+def fresh():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell("core")
+
+
+def write(tmp_path, layout, name="core.gds"):
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+def centroid_layout(tmp_path, a_positions, b_positions):
+    layout, top = fresh()
+    for x in (-1.0, 1.0):
+        gate_finger(top, layout, x, "gate")
+    for x in a_positions:
+        gate_finger(top, layout, x, "gate_a")
+    for x in b_positions:
+        gate_finger(top, layout, x, "gate_b")
+    return write(tmp_path, layout)
+
+
+def test_centroids_known_distance(tmp_path):
+    path = centroid_layout(tmp_path, [-4.0, 4.0], [6.0])
+    layout, top = layout_rules.load(path)
+    distances = layout_rules.centroid_distances(layout, top)
+    assert distances["gate_a"] == pytest.approx(0.0, abs=1e-3)
+    assert distances["gate_b"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_centroids_other_order(tmp_path):
+    path = centroid_layout(tmp_path, [-2.0], [-4.0, 4.0])
+    layout, top = layout_rules.load(path)
+    distances = layout_rules.centroid_distances(layout, top)
+    assert distances["gate_a"] == pytest.approx(2.0, abs=1e-3)
+    assert distances["gate_b"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_centroid_needs_every_net(tmp_path):
+    path = centroid_layout(tmp_path, [-4.0, 4.0], [])
+    layout, top = layout_rules.load(path)
+    with pytest.raises(MeasureError, match="gate_b"):
+        layout_rules.centroid_distances(layout, top)
+
+
+def tie_layout(tmp_path, near_length, far_length):
+    layout, top = fresh()
+    box(top, layout, layout_rules.ACTIV, -2.0, 0.0, -1.0, 1.0)
+    box(top, layout, layout_rules.PSD, -2.2, -0.2, -0.8, 1.2)
+    box(top, layout, layout_rules.ACTIV, 0.0, 0.0, near_length, 1.0)
+    box(top, layout, layout_rules.ACTIV, 0.0, 5.0, far_length, 6.0)
+    return write(tmp_path, layout)
+
+
+def test_tie_distance_known_answer(tmp_path):
+    # the far end of the 10 um strip beside the tie, 11 um from its edge
+    layout, top = layout_rules.load(tie_layout(tmp_path, 10.0, 3.0))
+    assert layout_rules.tie_distance(layout, top) == pytest.approx(11.0, abs=0.02)
+
+
+def test_tie_distance_other_order(tmp_path):
+    layout, top = layout_rules.load(tie_layout(tmp_path, 3.0, 10.0))
+    assert layout_rules.tie_distance(layout, top) == pytest.approx((11.0 ** 2 + 5.0 ** 2) ** 0.5, abs=0.02)
+
+
+def test_n_plus_in_a_well_is_not_counted(tmp_path):
+    layout, top = fresh()
+    box(top, layout, layout_rules.ACTIV, -2.0, 0.0, -1.0, 1.0)
+    box(top, layout, layout_rules.PSD, -2.2, -0.2, -0.8, 1.2)
+    box(top, layout, layout_rules.ACTIV, 0.0, 0.0, 2.0, 1.0)
+    box(top, layout, layout_rules.ACTIV, 30.0, 0.0, 32.0, 1.0)
+    box(top, layout, layout_rules.NWELL, 29.0, -1.0, 33.0, 2.0)
+    layout, top = layout_rules.load(write(tmp_path, layout))
+    assert layout_rules.tie_distance(layout, top) == pytest.approx(3.0, abs=0.02)
+
+
+def test_no_tie_fails(tmp_path):
+    layout, top = fresh()
+    box(top, layout, layout_rules.ACTIV, 0.0, 0.0, 2.0, 1.0)
+    layout, top = layout_rules.load(write(tmp_path, layout))
+    with pytest.raises(MeasureError, match="no substrate tie"):
+        layout_rules.tie_distance(layout, top)
+
+
+def metal_layout(tmp_path, wide_space, narrow_space):
+    layout, top = fresh()
+    # a 1 um line with a 0.2 um line beside it over 5 um
+    box(top, layout, (8, 0), 0.0, 0.0, 1.0, 5.0)
+    box(top, layout, (8, 0), 1.0 + wide_space, 0.0, 1.2 + wide_space, 5.0)
+    # two narrow lines, whose space is not a wide-line space
+    box(top, layout, (8, 0), 10.0, 0.0, 10.2, 5.0)
+    box(top, layout, (8, 0), 10.2 + narrow_space, 0.0, 10.4 + narrow_space, 5.0)
+    return write(tmp_path, layout)
+
+
+def test_wide_space_known_answer(tmp_path):
+    layout, top = layout_rules.load(metal_layout(tmp_path, 0.25, 0.18))
+    figures = layout_rules.wide_spacing(layout, top)
+    assert figures["metal1_wide_space_um"] == pytest.approx(0.25, abs=1e-3)
+    assert "metal1_very_wide_space_um" not in figures
+
+
+def test_wide_space_short_run_ignored(tmp_path):
+    layout, top = fresh()
+    box(top, layout, (8, 0), 0.0, 0.0, 1.0, 5.0)
+    box(top, layout, (8, 0), 1.1, 0.0, 1.3, 0.8)
+    box(top, layout, (8, 0), 1.5, 0.0, 1.7, 5.0)
+    layout, top = layout_rules.load(write(tmp_path, layout))
+    assert layout_rules.wide_spacing(layout, top)["metal1_wide_space_um"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_very_wide_space(tmp_path):
+    layout, top = fresh()
+    box(top, layout, (10, 0), 0.0, 0.0, 12.0, 12.0)
+    box(top, layout, (10, 0), 12.5, 0.0, 13.0, 12.0)
+    box(top, layout, (10, 0), 0.0, 12.3, 12.0, 12.8)
+    layout, top = layout_rules.load(write(tmp_path, layout))
+    figures = layout_rules.wide_spacing(layout, top)
+    assert figures["metal2_very_wide_space_um"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["metal2_wide_space_um"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such layout"):
+        layout_rules.load(tmp_path / "absent.gds")
+    assert layout_rules.main([str(tmp_path / "absent.gds")]) == 1
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream file" * 10)
+    with pytest.raises(MeasureError, match="unreadable"):
+        layout_rules.load(path)

@@ -173,8 +173,8 @@ OpenROAD flow, the drawn core and the planted faults.
 | strongarm_offset | deck | comparator offset by binary search, decision time and clock-low current |
 
 A trim or sweep that ends on code 0 or 63 fails its bench. The drift bench
-fails unless M1's current at the fresh code falls by a value between gm
-x 60 mV at the two ends of the shift. The noise figure is referred to a
+fails unless M1's current at the fresh code falls by at least 0.9 times
+gm after the shift x 60 mV and at most 1.1 times the fresh gm x 60 mV. The noise figure is referred to a
 290 K source at every corner (the bench source is a `portnum` port, whose
 resistance ngspice keeps noiseless in `.noise`).
 
