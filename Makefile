@@ -2,10 +2,10 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all test calibration sparam requirements clean
-all: cosim
+all: cosim layout
 
 include rtl/rtl.mk
--include layout/layout.mk
+include layout/layout.mk
 
 requirements: build/requirements.stamp
 

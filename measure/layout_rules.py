@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import pathlib
 import sys
 
@@ -126,8 +127,45 @@ def centroid(polygons, dbu):
     return (areas[:, None] * centres).sum(axis=0) / areas.sum() * dbu
 
 
-def centroid_distances(layout, top, reference="gate", others=("gate_a", "gate_b")):
+def netlist_fingers(path, cell):
+    """Gate fingers per gate net of one cell in an extracted or schematic netlist."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such netlist")
+    counts = {}
+    inside = False
+    for line in path.read_text(errors="replace").replace("\n+", " ").splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(fields) > 5 and fields[5].lower().endswith("_nmos"):
+            fingers = 1
+            for field in fields[6:]:
+                if field.lower().startswith("ng="):
+                    fingers = int(float(field.split("=", 1)[1]))
+            counts[fields[2].lower()] = counts.get(fields[2].lower(), 0) + fingers
+    if not counts:
+        raise MeasureError(f"{path}: no nmos device in cell {cell}")
+    return counts
+
+
+def check_fingers(nets, counts, names):
+    for name in names:
+        drawn, listed = len(nets.get(name, [])), counts.get(name, 0)
+        if drawn != listed:
+            raise MeasureError(f"{drawn} gate fingers drawn on {name} but {listed} in the netlist, "
+                               "so the layout is not the one simulated")
+
+
+def centroid_distances(layout, top, reference="gate", others=("gate_a", "gate_b"), counts=None):
     nets = gate_nets(layout, top)
+    if counts is not None:
+        check_fingers(nets, counts, (reference, *others))
     missing = [name for name in (reference, *others) if name not in nets]
     if missing:
         raise MeasureError("no gate area on net " + ", ".join(missing))
@@ -218,10 +256,11 @@ def wide_spacing(layout, top):
     return figures
 
 
-def measure(path, cell=None):
+def measure(path, cell=None, netlist=None):
     layout, top = load(path, cell)
+    counts = netlist_fingers(netlist, top.name) if netlist else None
     figures = {}
-    for name, distance in centroid_distances(layout, top).items():
+    for name, distance in centroid_distances(layout, top, counts=counts).items():
         figures[f"{name}_centroid_um"] = distance
     figures["tie_distance_um"] = tie_distance(layout, top)
     figures.update(wide_spacing(layout, top))
@@ -232,9 +271,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="the netlist simulated, whose gate fingers must match the drawn ones")
     args = parser.parse_args(argv)
     try:
-        figures = measure(args.gds, args.cell)
+        figures = measure(args.gds, args.cell, args.netlist)
     except MeasureError as error:
         print(f"layout rules failed: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+import pathlib
+
 import klayout.db as db
 import pytest
 
@@ -153,3 +155,42 @@ def test_garbled_layout_fails(tmp_path):
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream file" * 10)
     with pytest.raises(MeasureError, match="unreadable"):
         layout_rules.load(path)
+
+
+def fingers_netlist(tmp_path, a_count):
+    lines = [".subckt core gate gate_a gate_b vss",
+             "X0 d gate vss vss sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u",
+             "+ l=0.13u pre_layout=0",
+             "X1 vss gate d vss sg13_lv_nmos w=2.5u l=0.13u pre_layout=0"]
+    lines += [f"X{2 + k} d gate_a vss vss sg13_lv_nmos w=2.5u l=0.13u" for k in range(a_count)]
+    lines += ["XB d gate_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1", ".ends core", ""]
+    path = tmp_path / "core.spice"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_fingers_agree_with_the_netlist(tmp_path):
+    gds = centroid_layout(tmp_path, [-4.0, 4.0], [6.0])
+    counts = layout_rules.netlist_fingers(fingers_netlist(tmp_path, 2), "core")
+    assert counts == {"gate": 2, "gate_a": 2, "gate_b": 1}
+    layout, top = layout_rules.load(gds)
+    assert layout_rules.centroid_distances(layout, top, counts=counts)["gate_b"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_fingers_disagree_with_the_netlist(tmp_path):
+    gds = centroid_layout(tmp_path, [-4.0, 4.0], [6.0])
+    counts = layout_rules.netlist_fingers(fingers_netlist(tmp_path, 3), "core")
+    layout, top = layout_rules.load(gds)
+    with pytest.raises(MeasureError, match="2 gate fingers drawn on gate_a but 3"):
+        layout_rules.centroid_distances(layout, top, counts=counts)
+
+
+def test_schematic_fingers_count_ng():
+    schematic = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "lna_core.spice"
+    counts = layout_rules.netlist_fingers(schematic, "lna_core")
+    assert counts["gate"] == 160 and counts["gate_a"] == 64 and counts["gate_b"] == 64
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such netlist"):
+        layout_rules.netlist_fingers(tmp_path / "absent.spice", "core")
