@@ -6,6 +6,7 @@ all: cosim layout
 
 include rtl/rtl.mk
 include layout/layout.mk
+include records/records.mk
 
 requirements: build/requirements.stamp
 

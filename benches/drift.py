@@ -1,3 +1,4 @@
+import pathlib
 import re
 
 from benches import common, sparam
@@ -6,11 +7,23 @@ SHIFT_V = 0.06
 GATES = {"gate": "m1", "gate_a": "ma", "gate_b": "mb"}
 
 
-def inner_devices(netlist):
-    """Instances of lna_core whose gate is the input or a replica gate, as ngspice names them."""
-    devices = {role: [] for role in GATES.values()}
-    inside = False
+def netlist_lines(netlist):
+    """Lines of a netlist with continuations joined and .include files read in place."""
+    lines = []
     for line in open(netlist).read().replace("\n+", " ").splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() in (".include", ".inc"):
+            lines += netlist_lines(pathlib.Path(netlist).parent / fields[1].strip("\"'"))
+        else:
+            lines.append(line)
+    return lines
+
+
+def core_devices(netlist, roles, least=8):
+    """Instances of lna_core by gate net and, where a role names one, a drain or source net."""
+    devices = {role: [] for role in roles}
+    inside = False
+    for line in netlist_lines(netlist):
         fields = line.split()
         if not fields:
             continue
@@ -25,13 +38,19 @@ def inner_devices(netlist):
             continue
         if fields[5].lower() != "sg13_lv_nmos":
             continue
-        role = GATES.get(fields[2].lower())
-        if role:
-            devices[role].append(f"@n.xdut.xcore.{keyword}.nsg13_lv_nmos")
-    empty = [role for role, found in devices.items() if len(found) < 8]
+        drain, gate, source = (net.lower() for net in fields[1:4])
+        for role, (gate_net, channel_net) in roles.items():
+            if gate == gate_net and channel_net in (None, drain, source):
+                devices[role].append(f"@n.xdut.xcore.{keyword}.nsg13_lv_nmos")
+    empty = [role for role, found in devices.items() if len(found) < least]
     if empty:
-        raise common.BenchError(f"fewer than 8 instances found for {', '.join(empty)} in {netlist}")
+        raise common.BenchError(f"fewer than {least} instances found for {', '.join(empty)} in {netlist}")
     return devices
+
+
+def inner_devices(netlist):
+    """Instances of lna_core whose gate is the input or a replica gate, as ngspice names them."""
+    return core_devices(netlist, {role: (gate, None) for gate, role in GATES.items()})
 
 
 def alters(devices):

@@ -1,0 +1,33 @@
+# record runs outside CI, three corners at once with make -j3
+
+RECORDS := records/crossings.toml
+LOCKED_CORNERS := tt ss_hot_rlow ss_cold_rlow ff_cold_rhigh ff_hot_rhigh
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(\(ss\|ff\)_.*_[hl]v\)"$$/\1/p' $(RECORDS))
+CROSSING_BENCHES := sparam sensor_transfer dac_dnl strongarm_offset
+
+.PHONY: crossings sensor-mismatch retrim-pairings
+crossings: records/crossings.md
+sensor-mismatch: records/sensor_mismatch.txt
+retrim-pairings: $(LOCKED_CORNERS:%=build/retrim_pairings/%.txt)
+
+# one signoff process and one ngspice run at a time per corner
+build/crossings/%.txt: $(RECORDS) | requirements
+	mkdir -p build/crossings
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
+		--out build/crossings/$* > $@.part 2>&1 || true
+	mv $@.part $@
+
+records/crossings.md: $(LOCKED_CORNERS:%=build/crossings/%.txt) $(CROSSING_CORNERS:%=build/crossings/%.txt)
+	$(PYTHON) records/tabulate.py build/crossings $(LOCKED_CORNERS) $(CROSSING_CORNERS) > $@.part
+	mv $@.part $@
+
+records/sensor_mismatch.txt: $(RECORDS) | requirements
+	signoff sim $(RECORDS) sensor_transfer --corner tt --samples 30 -j 3 \
+		--out build/sensor_mismatch > $@.part 2>&1
+	mv $@.part $@
+
+build/retrim_pairings/%.txt: $(RECORDS) | requirements
+	mkdir -p build/retrim_pairings
+	signoff sim $(RECORDS) retrim_pairings --corner $* --samples 0 -j 1 \
+		--out build/retrim_pairings/$* > $@.part 2>&1
+	mv $@.part $@
