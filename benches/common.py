@@ -74,11 +74,11 @@ def deck(here, name, testbench, params, control, extra=()):
 def ngspice(path):
     log = path.with_suffix(".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=out,
-                                stderr=subprocess.STDOUT, cwd=path.parent)
+    # stderr is kept apart, because a note written there can split a printed figure
+    with open(log, "w") as out, open(log.with_suffix(".err"), "w") as err:
+        result = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=err, cwd=path.parent)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + log.with_suffix(".err").read_text(errors="replace")
     text += f"\nprocess cpu seconds {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.3f}\n"
     log.write_text(text)
     if result.returncode != 0:
@@ -104,8 +104,10 @@ def cpu_seconds(log):
     return sum(float(value) for value in re.findall(r"^process cpu seconds ([0-9.]+)$", log, flags=re.M))
 
 
-TRIAL = "tran 0.5n 60n"
-TRIAL_READ = "55n"
+# the clock of tb_fixed_code.sp rises at 1 ns and cmp settles at most 15.1 ns later at the
+# corners (ff_hot_rhigh), so the decision is read 5 ns after the slowest one
+TRIAL = "tran 0.5n 22n 0 2n"
+TRIAL_READ = "21.5n"
 
 
 def sar_control(half, alters=(), bits=6, label="trimmed"):

@@ -7,26 +7,40 @@ SHIFT_V = 0.06
 GATES = {"gate": "m1", "gate_a": "ma", "gate_b": "mb"}
 
 
-def netlist_lines(netlist):
-    """Lines of a netlist with continuations joined and .include files read in place."""
+def netlist_lines(text):
+    """Lines of a SPICE netlist with comments dropped and continuation lines joined."""
     lines = []
-    for line in open(netlist).read().replace("\n+", " ").splitlines():
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise common.BenchError(f"continuation line with nothing to continue: {stripped[:60]}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return [line.split(";")[0].split(" $ ")[0].strip() for line in lines]
+
+
+def netlist_text(netlist):
+    """A netlist's text with its .include files read in place, as signoff may include an extraction."""
+    lines = []
+    for line in pathlib.Path(netlist).read_text().splitlines():
         fields = line.split()
         if len(fields) > 1 and fields[0].lower() in (".include", ".inc"):
-            lines += netlist_lines(pathlib.Path(netlist).parent / fields[1].strip("\"'"))
+            lines.append(netlist_text(pathlib.Path(netlist).parent / fields[1].strip("\"'")))
         else:
             lines.append(line)
-    return lines
+    return "\n".join(lines)
 
 
 def core_devices(netlist, roles, least=8):
     """Instances of lna_core by gate net and, where a role names one, a drain or source net."""
     devices = {role: [] for role in roles}
     inside = False
-    for line in netlist_lines(netlist):
+    for line in netlist_lines(netlist_text(netlist)):
         fields = line.split()
-        if not fields:
-            continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
             inside = len(fields) > 1 and fields[1].lower() == "lna_core"
@@ -38,6 +52,8 @@ def core_devices(netlist, roles, least=8):
             continue
         if fields[5].lower() != "sg13_lv_nmos":
             continue
+
+        # extraction may swap drain and source
         drain, gate, source = (net.lower() for net in fields[1:4])
         for role, (gate_net, channel_net) in roles.items():
             if gate == gate_net and channel_net in (None, drain, source):

@@ -19,7 +19,10 @@ def run():
     temperature, supply = other_extremes(here)
     params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
 
-    # trim here, hold the code at the other supply, then at the other temperature, then trim again there
+    # trim here, hold the code at the other supply, then at the other temperature, then trim again there.
+    # Both trims are the scripted search of common.sar_control through the comparator, not the
+    # controller after an rst_n pulse: a transient cannot change its temperature, and a second
+    # controller search would double the CPU time of the calibration transient.
     control = ["let held = 0", *common.sar_control(here.vdd / 2)]
     control += ["let held = code"]
     control += sparam.small_signal(here, "trimmed", ["alterparam code = $&held"])

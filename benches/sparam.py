@@ -26,7 +26,7 @@ def figures(here, tag):
                            temp_c=here.temp, source="port")
     return {"s21_db": values["s21_db"], "s11_db": values["s11_db"],
             "s22_db": values["s22_db"], "nf_db": nf, "k_min": values["k_min"],
-            "mu_min": values["mu_min"]}
+            "mu_min": values["mu_min"], "s11_min_ghz": sparam.s11_minimum_hz(network) / 1e9}
 
 
 def run():

@@ -5,7 +5,7 @@ vsupply vdd_s 0 pwl(0 0 {tramp} {vsup})
 rsupply vdd_s vdd 0.05
 iiref vdd iref pwl(0 0 {tramp} {iref})
 
-* clock starts after the ramp, reset released a few cycles later
+* clock starts at the end of the ramp, reset released in its first low phase
 vclk clk_s 0 pulse(0 {vsup} {tclock} 0.5n 0.5n 49.5n 100n)
 rclk clk_s clk 100
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vsup})

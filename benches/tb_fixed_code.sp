@@ -24,8 +24,8 @@ rc5 c5_s c5 100
 vsen sen_s 0 {sense*vsup}
 rsen sen_s sen 100
 
-* 10 MHz clock, first high phase from 20.5 ns to 70 ns
-vclk clk_s 0 pulse(0 {vsup} 20n 0.5n 0.5n 49.5n 100n)
+* 10 MHz clock, first high phase from 1.5 ns to 51 ns
+vclk clk_s 0 pulse(0 {vsup} 1n 0.5n 0.5n 49.5n 100n)
 rclk clk_s clk 100
 
 * rf ports

@@ -98,6 +98,28 @@ def figures(network, f0=1.5e9, band=(0.1e9, 10e9), expect_forward=True):
     return result
 
 
+def s11_minimum_hz(network):
+    label, s11, _, _, _ = _two_port(network)
+    frequency = network.f
+    power = np.abs(s11) ** 2
+    lowest = int(np.argmin(power))
+    if lowest == 0 or lowest == len(frequency) - 1:
+        raise MeasureError(
+            f"{label}: the least |S11| lies at the edge of the data ({frequency[lowest]:g} Hz), "
+            f"so the input has no resonance inside it"
+        )
+
+    # vertex of the parabola through the lowest point and its neighbours
+    f = frequency[lowest - 1:lowest + 2]
+    p = power[lowest - 1:lowest + 2]
+    denominator = (f[0] - f[1]) * (f[0] - f[2]) * (f[1] - f[2])
+    a = (f[2] * (p[1] - p[0]) + f[1] * (p[0] - p[2]) + f[0] * (p[2] - p[1])) / denominator
+    b = (f[2] ** 2 * (p[0] - p[1]) + f[1] ** 2 * (p[2] - p[0]) + f[0] ** 2 * (p[1] - p[2])) / denominator
+    if not a > 0:
+        return float(frequency[lowest])
+    return float(np.clip(-b / (2 * a), f[0], f[2]))
+
+
 def write_touchstone(network, path):
     path = Path(path)
     extension = f".s{network.nports}p"

@@ -103,15 +103,19 @@ def transducer_gain_db(vout_amplitude, vsource_amplitude):
     return float(20 * np.log10(2 * vout_amplitude / vsource_amplitude))
 
 
+def mean_value(t, v, t0, t1):
+    t, v = _waveform(t, v)
+    _window(t, t0, t1)
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate([[t0], t[inside], [t1]])
+    values = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    return float(np.trapezoid(values, times) / (t1 - t0))
+
+
 def mean_power(t, v, i, t0, t1):
     t, v = _waveform(t, v, "v")
     _, i = _waveform(t, i, "i")
-    _window(t, t0, t1)
-    power = v * i
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate([[t0], t[inside], [t1]])
-    values = np.concatenate([[np.interp(t0, t, power)], power[inside], [np.interp(t1, t, power)]])
-    return float(np.trapezoid(values, times) / (t1 - t0))
+    return mean_value(t, v * i, t0, t1)
 
 
 def sweep_pick(codes, decisions):

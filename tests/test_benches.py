@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import common, drift, retrim
+from benches import calibration, common, drift, retrim
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -22,6 +22,41 @@ def test_inner_devices_too_few(tmp_path):
     netlist.write_text(text)
     with pytest.raises(common.BenchError, match="fewer than 8 instances found for mb"):
         drift.inner_devices(netlist)
+
+
+def extracted_names(numbers):
+    return [f"@n.xdut.xcore.x{number}.nsg13_lv_nmos" for number in numbers]
+
+
+def test_inner_devices_extracted():
+    devices = drift.inner_devices(CASES / "drift_core_extracted.spice")
+    assert devices["m1"] == extracted_names([2, 4, 6, 7, 9, 10, 11, 12, 20, 23, 27, 28, 30, 31, 33, 34])
+    assert devices["ma"] == extracted_names([3, 8, 17, 19, 24, 26, 29, 36])
+    assert devices["mb"] == extracted_names([1, 5, 18, 21, 22, 25, 32, 35])
+    assert drift.alters(devices)[0] == "alter @n.xdut.xcore.x2.nsg13_lv_nmos[delvto] = 0.06"
+
+
+def test_inner_devices_extracted_too_few(tmp_path):
+    text = (CASES / "drift_core_extracted.spice").read_text()
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(text.replace("X35 vss gate_b db vss", "X35 vss vss db vss"))
+    with pytest.raises(common.BenchError, match="fewer than 8 instances found for mb"):
+        drift.inner_devices(netlist)
+
+
+def test_inner_devices_outside_the_core(tmp_path):
+    text = (CASES / "drift_core_extracted.spice").read_text()
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(text.replace(".subckt lna_core", ".subckt lna_core_old"))
+    with pytest.raises(common.BenchError, match="fewer than 8 instances found for m1, ma, mb"):
+        drift.inner_devices(netlist)
+
+
+def test_netlist_lines():
+    text = "* title\nX1 a b\n* note\n+ c d ; comment\n\nR1 a 0 1k $ wire\n"
+    assert drift.netlist_lines(text) == ["X1 a b c d", "R1 a 0 1k"]
+    with pytest.raises(common.BenchError, match="continuation"):
+        drift.netlist_lines("+ w=1u\n")
 
 
 def test_alters_every_instance():
@@ -71,3 +106,29 @@ def test_trimmed_code_by_label():
     with pytest.raises(common.BenchError, match="retrimmed"):
         common.trimmed_code("trimmed 20\n", "retrimmed")
     assert common.sar_control(0.6, label="retrimmed")[-1] == "echo retrimmed $&code"
+
+
+def test_settled_supply():
+    calibration.check_settled(4.2600, 4.2614)
+    calibration.check_settled(5.6799, 5.6827)
+    with pytest.raises(common.BenchError, match="not settled"):
+        calibration.check_settled(4.2088, 4.2381)
+
+
+def test_calibration_timeline():
+    period = calibration.PERIOD_S
+    phase = (calibration.RELEASE_S - calibration.CLOCK_S) % period
+    assert phase == pytest.approx(0.75 * period)
+    assert calibration.CLOCK_S >= calibration.RAMP_S
+    assert calibration.DONE_S < calibration.IDLE_WINDOWS[0][0] <= calibration.TONE_S - 2 * period
+    assert calibration.IDLE_WINDOWS[1][1] == calibration.TONE_S
+    assert calibration.WINDOW_S[1] <= calibration.STOP_S
+    periods = (calibration.WINDOW_S[1] - calibration.WINDOW_S[0]) * calibration.TONE_HZ
+    assert periods == pytest.approx(round(periods))
+
+
+def test_code_lines():
+    lines = calibration.code_lines(1.2)
+    assert len(lines) == 12
+    assert lines[0] == "let level = 1.2 * (floor(code / 1) - 2 * floor(code / 2))"
+    assert lines[-1] == "alter vc5 dc = $&level"

@@ -156,3 +156,24 @@ def test_touchstone(pads, tmp_path):
     np.testing.assert_allclose(back.s, pads[6].s, rtol=1e-9, atol=1e-15)
     with pytest.raises(MeasureError, match="s2p"):
         sparam.write_touchstone(pads[6], tmp_path / "pad6.s1p")
+
+
+def series_rlc(resonance, frequency, resistance=30.0, inductance=16e-9):
+    capacitance = 1 / ((2 * np.pi * resonance) ** 2 * inductance)
+    omega = 2 * np.pi * frequency
+    z = resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
+    return (z - 50) / (z + 50)
+
+
+@pytest.mark.parametrize("resonance", [1.48e9, 1.5e9, 1.523e9, 1.549e9])
+def test_s11_minimum(resonance):
+    # a series rlc at the input has its least |S11| exactly at resonance, here between grid points
+    frequency = np.linspace(0.1e9, 10e9, 199)
+    found = sparam.s11_minimum_hz(network(frequency, series_rlc(resonance, frequency), 0.01, 2, 0.1))
+    assert found == pytest.approx(resonance, abs=2e6)
+
+
+def test_s11_minimum_at_the_edge():
+    frequency = np.linspace(0.1e9, 10e9, 199)
+    with pytest.raises(MeasureError, match="edge of the data"):
+        sparam.s11_minimum_hz(network(frequency, series_rlc(12e9, frequency), 0.01, 2, 0.1))

@@ -176,3 +176,12 @@ def test_sweep_pick_bad_codes():
         transient.sweep_pick([0, 1, 1, 2], [0, 0, 1, 1])
     with pytest.raises(MeasureError, match="0 or 1"):
         transient.sweep_pick([0, 1, 2], [0, 2, 1])
+
+
+def test_mean_value(clocked):
+    t, v = clocked
+    # whole periods of a trapezoid clock average to half the swing
+    assert transient.mean_value(t, v, 50e-9, 950e-9) == pytest.approx(VDD / 2, rel=1e-5)
+    assert transient.mean_value(t, np.full_like(t, 4.2e-3), 0.1e-6, 0.2e-6) == pytest.approx(4.2e-3)
+    with pytest.raises(MeasureError, match="not inside the run"):
+        transient.mean_value(t, v, 0.5e-6, 2e-6)

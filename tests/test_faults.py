@@ -1,0 +1,25 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def test_there_are_faults():
+    assert PATCHES
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_fault_applies(patch, tmp_path):
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    executable = shutil.which("patch")
+    if executable is None:
+        pytest.fail("patch is not on PATH")
+    for folder in ("circuits", "layout"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    result = subprocess.run([executable, "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
