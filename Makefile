@@ -15,13 +15,13 @@ build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-test: requirements cosim
+test: requirements all
 	$(PYTHON) -m pytest -q tests
 
-calibration: requirements cosim
+calibration: requirements all
 	signoff sim signoff/narrowgm.toml calibration --corner $(CORNER) --samples 0
 
-sparam: requirements
+sparam: requirements layout
 	signoff sim signoff/narrowgm.toml sparam --corner $(CORNER) --samples 0
 
 clean:

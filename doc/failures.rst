@@ -93,3 +93,66 @@ At ff_hot_rhigh both latch nodes paused near 0.44 V on a decision, so the
 set and clear inverters rose together and the output glitched for about
 1 ns. The set and clear inverters now have a low threshold and the latch
 PMOS devices are twice the NMOS width.
+
+Sweep stopped at ss_cold_rlow
+-----------------------------
+
+The 64-code sweep of ``calibration`` stopped with "timestep too small" at
+code 16 at ss_cold_rlow, 9.78 ns into the trial, in the quiet time before
+the clock edge (``signoff sim`` of the bench as it first landed). Each
+trial re-parsed the netlist through ``reset`` and started its clock at
+20 ns. The trial now starts its clock at 1 ns and reads the decision at
+21.5 ns, and the sweep sets each code by altering the code sources in
+place with ``noopiter``. The sweep then runs at every corner with the same
+decisions as the old trial at every code.
+
+Supply current still settling at the tone
+-----------------------------------------
+
+The supply current moved by 0.70% at tt and 1.4% at ss_hot_rlow between
+two 100 ns windows before the tone (``calibration``, schematic). The cause
+is the iref line. When sense_en falls, the drain of the 200 um Icmp mirror
+collapses and kicks the iref line down by 47 mV, so the DAC current dips,
+vbias dips by 20 mV and the M1 gate follows through Rbias and Cdc, with a
+time constant of 90 to 140 ns. The tone now starts 1 us after done, power
+is taken over the last two clock periods, and the bench fails when those
+two windows differ by more than 0.5%. They differ by at most 0.19%
+(ff_hot_rhigh).
+
+Clock edge counted before the reset release
+-------------------------------------------
+
+``cal_cycles`` read 60, one of them a clock edge 0.25 ns before the reset
+release. The release now sits in the middle of a clock low phase, and the
+count is 59: two synchroniser edges, one edge out of idle, eight settle
+edges and six trials of eight.
+
+Figures split by an ngspice note
+--------------------------------
+
+Two of 30 samples of the sensor mismatch run on the extracted core failed
+with "the sensor run printed no istep_sink_ua". ngspice wrote a note on
+gmin stepping to stderr in the middle of the line that printed the figure,
+because the bench sent stdout and stderr to one file. The benches now keep
+ngspice's stderr in a file of its own and read it after stdout.
+
+Sensor rows not measured at the cold corners
+--------------------------------------------
+
+With the sensor bench as a command bench, signoff reported
+``sensor_off_current`` as not measured at ss_cold_rlow and ff_cold_rhigh
+(1.7e-5 and 6.6e-4 uA against 1 uA) and ``vbias_step`` at ss_hot_rlow
+(0.0057 mV against 0.5 mV), taking values that far below their limits for
+a missing unit prefix. The values are leakage and a small step, printed in
+the units of the rows, and the bench now lists both figures in
+``as_printed``.
+
+Geometry bench refused by signoff
+---------------------------------
+
+The first ``layout_rules`` bench of ``signoff/core.toml`` read the GDS
+alone, and signoff gave its figures no value because the command never
+read the netlist it was given. The script now counts the gate fingers on
+``gate``, ``gate_a`` and ``gate_b`` in that netlist and fails unless they
+equal the fingers it finds in the GDS, so its figures are those of the
+layout that was extracted and simulated.

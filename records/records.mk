@@ -21,10 +21,11 @@ records/crossings.md: $(LOCKED_CORNERS:%=build/crossings/%.txt) $(CROSSING_CORNE
 	$(PYTHON) records/tabulate.py build/crossings $(LOCKED_CORNERS) $(CROSSING_CORNERS) > $@.part
 	mv $@.part $@
 
+# the record is kept when a row misses, and make still reports the miss
 records/sensor_mismatch.txt: $(RECORDS) | requirements
 	signoff sim $(RECORDS) sensor_transfer --corner tt --samples 30 -j 3 \
-		--out build/sensor_mismatch > $@.part 2>&1
-	mv $@.part $@
+		--out build/sensor_mismatch > $@.part 2>&1; \
+	status=$$?; mv $@.part $@; exit $$status
 
 build/retrim_pairings/%.txt: $(RECORDS) | requirements
 	mkdir -p build/retrim_pairings
