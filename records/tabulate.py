@@ -77,7 +77,8 @@ def main(folder, names):
     texts = {name: (pathlib.Path(folder) / f"{name}.txt").read_text() for name in names}
     runs = {name: read_run(text) for name, text in texts.items()}
 
-    print("Written by records/tabulate.py through `make crossings` from the schematic runs of")
+    print("Written by records/tabulate.py through `make crossings` from the runs (lna_core extracted, the other")
+    print("blocks as schematics) of")
     print("`signoff sim records/crossings.toml " + " ".join(BENCHES) + " --corner CORNER --samples 0`.")
     print()
     header = ["corner", "process, vdd, temp, res/cap, iref"] + [title for title, _, _ in COLUMNS] + ["off current, sensor and comparator (uA)", "rows not met, budgets missed"]
