@@ -83,14 +83,24 @@ def ngspice(path):
     log.write_text(text)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {path.name}, see {log}")
+    check_log(text, path.name)
+    return text
+
+
+def check_log(text, name):
+    stops = len(re.findall(r"simulation\(s\) aborted", text, flags=re.I))
+    repeats = len(re.findall(rf"^{RETRY_MARK} ", text, flags=re.M))
+    if stops > repeats:
+        raise BenchError(f"{name}: {stops} simulations aborted, {repeats} of them repeated")
     for line in text.splitlines():
         lower = line.lower()
         if "model issue" in lower or "unknown model type" in lower or lower.startswith(".model"):
             continue
+        if stops and ("timestep too small" in lower or "simulation(s) aborted" in lower):
+            continue
         for pattern in FAULT_PATTERNS:
             if re.search(pattern, lower):
-                raise BenchError(f"{path.name}: {line.strip()}")
-    return text
+                raise BenchError(f"{name}: {line.strip()}")
 
 
 def ngspice_seconds(log):
@@ -106,8 +116,21 @@ def cpu_seconds(log):
 
 # the clock of tb_fixed_code.sp rises at 1 ns and cmp settles at most 15.1 ns later at the
 # corners (ff_hot_rhigh), so the decision is read 5 ns after the slowest one
-TRIAL = "tran 0.5n 22n 0 2n"
 TRIAL_READ = "21.5n"
+RETRY_MARK = "trial repeated"
+
+# A trial can still stop on a time step too small near the latch edge (one code of one
+# mismatch sample of the extracted core). It is run once more with a finer step, and
+# ngspice() accepts the stop only where this repeat follows it.
+TRIAL = [
+    "tran 0.5n 22n",
+    "let reached = time[length(time) - 1]",
+    f"if reached < {TRIAL_READ}",
+    f"echo {RETRY_MARK} after a stop at $&reached",
+    "tran 0.1n 22n 0 0.1n",
+    "end",
+    f"meas tran decision find v(cmp) at={TRIAL_READ}",
+]
 
 
 def sar_control(half, alters=(), bits=6, label="trimmed"):
@@ -119,8 +142,7 @@ def sar_control(half, alters=(), bits=6, label="trimmed"):
         "alterparam code = $&trial",
         "reset",
         *alters,
-        TRIAL,
-        f"meas tran decision find v(cmp) at={TRIAL_READ}",
+        *TRIAL,
         "echo trial $&trial decision $&decision",
         f"if decision < {half}",
         "let code = trial",

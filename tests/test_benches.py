@@ -132,3 +132,28 @@ def test_code_lines():
     assert len(lines) == 12
     assert lines[0] == "let level = 1.2 * (floor(code / 1) - 2 * floor(code / 2))"
     assert lines[-1] == "alter vc5 dc = $&level"
+
+
+STOP = ('doAnalyses: TRAN:  Timestep too small; time = 1.02562e-08, timestep = 2.5e-21: trouble with node "vdd"\n'
+        "tran simulation(s) aborted\n")
+
+
+def test_stopped_trial_repeated_is_accepted():
+    common.check_log("sweep 9 0\n" + STOP + "trial repeated after a stop at 1.02562E-08\nsweep 10 0\n", "sweep.sp")
+
+
+def test_stopped_trial_not_repeated_fails():
+    with pytest.raises(common.BenchError, match="1 simulations aborted, 0 of them repeated"):
+        common.check_log("sweep 9 0\n" + STOP + "sweep 10 0\n", "sweep.sp")
+
+
+def test_repeat_that_stops_again_fails():
+    log = STOP + "trial repeated after a stop at 1.02562E-08\n" + STOP
+    with pytest.raises(common.BenchError, match="2 simulations aborted, 1 of them repeated"):
+        common.check_log(log, "sweep.sp")
+
+
+def test_other_faults_still_fail_after_a_repeat():
+    log = STOP + "trial repeated after a stop at 1e-8\nError: measure decision find(AT) : out of interval\n"
+    with pytest.raises(common.BenchError, match="out of interval"):
+        common.check_log(log, "sweep.sp")
