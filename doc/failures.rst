@@ -156,3 +156,17 @@ read the netlist it was given. The script now counts the gate fingers on
 ``gate``, ``gate_a`` and ``gate_b`` in that netlist and fails unless they
 equal the fingers it finds in the GDS, so its figures are those of the
 layout that was extracted and simulated.
+
+Sweep trial stopped on one mismatch sample
+------------------------------------------
+
+In the first CI run with the extracted core, the calibration sweep of
+mismatch sample 9 at tt stopped with "timestep too small" at 10.26 ns of
+the trial at code 10, near the latch edge, with trouble reported at node
+vdd, so ``cal_cycles_mismatch`` and ``cal_code_error_mismatch`` had no
+value. The trial then allowed steps of up to 2 ns; the same code ran
+through with steps of up to 0.5 ns. A stopped trial is now run once more
+with a 0.1 ns step, and the bench accepts a stop only where that repeat
+follows it. Any other stop, or a repeat that stops again, fails the bench.
+The first attempt uses ngspice's default largest step again, which cost no
+more time than 2 ns in the earlier timing runs.
