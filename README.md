@@ -33,7 +33,7 @@ current. Once the code is held, the sensor and comparator are powered down.
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | circuits/lna_core.spice | M1 and M2 (8 repeats each), DAC output mirror Mb, replicas MA and MB (8 repeats each) with cascodes |
+| lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 (8 repeats each), DAC output mirror Mb, replicas MA and MB (8 repeats each) with cascodes; drawn and extracted |
 | lna_passives | circuits/lna_passives.spice | Cdc, Lg, Rbias, Ls, Ld, RL, tap C1 and C2, vcas feed and decoupling, vbias decoupling |
 | inductor_q10 | circuits/inductor_q10.spice | lumped inductor with Q 10 at 1.5 GHz |
 | dac6 | circuits/dac6.spice | 8-unit base and 6-bit binary PMOS current steering, unit iref/4 |
@@ -46,32 +46,39 @@ current. Once the code is held, the sensor and comparator are powered down.
 
 ## Results
 
-Every figure below is from the schematic (transistors, estimated wire
-loads, no extraction), made by `signoff run signoff/narrowgm.toml` in
-the final `.ci/run` on a clean clone on 2026-12-24. The corners are the locked ones
-(tt, ss_hot_rlow, ss_cold_rlow, ff_cold_rhigh, ff_hot_rhigh) and the
-mismatch run is 10 fixed-seed samples at tt.
+The figures below were made by `signoff run signoff/narrowgm.toml` in the
+final `.ci/run` on a clean clone on 2026-12-24. In every run lna_core is
+the netlist that Magic extracted from the drawn core (capacitance only,
+one device a finger), and the other blocks are schematics with estimated
+wire loads. signoff labels these rows "met on the schematic" because of
+those other blocks. The corners are the locked ones (tt, ss_hot_rlow,
+ss_cold_rlow, ff_cold_rhigh, ff_hot_rhigh), and the mismatch run is 10
+fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Mismatch run |
 |---|---|---|---|---|
-| S21 at 1.5 GHz, trimmed | at least 12 dB | 14.40 dB | 13.83 dB (ff_cold_rhigh) | 14.33 to 14.94 dB |
-| S21 below typical, corners and mismatch | at most 1.5 dB | | 0.58 dB | |
-| S21 above typical, corners and mismatch | at most 1.5 dB | | 0.54 dB | |
-| S21 spread with the code fixed at 20 (uncalibrated) | printed | | 1.56 dB (ss_hot_rlow at 12.84 dB, ff_cold_rhigh at 15.42 dB) | 14.19 to 14.52 dB |
-| NF at 1.5 GHz, 290 K source | at most 4.0 dB | 1.84 dB | 2.31 dB (ff_hot_rhigh) | |
-| S11 at 1.5 GHz | at most -7 dB | -14.9 dB | -13.6 dB (ss_hot_rlow) | |
-| Rollet K, 0.1 to 10 GHz | above 1 | 6.4 | 5.0 (ff_hot_rhigh) | |
-| calibration cycles, reset release to done | at most 80 | 60 | 60 | 60 |
+| S21 at 1.5 GHz, trimmed | at least 12 dB | 14.10 dB | 13.58 dB (ff_cold_rhigh) | 14.01 to 14.43 dB |
+| S21 below typical, corners and mismatch | at most 1.5 dB | | 0.52 dB | |
+| S21 above typical, corners and mismatch | at most 1.5 dB | | 0.45 dB | |
+| S21 spread with the code fixed at 20 (uncalibrated) | printed | | 1.65 dB (ss_hot_rlow at 12.46 dB, ff_cold_rhigh at 15.25 dB) | 13.97 to 14.35 dB |
+| NF at 1.5 GHz, 290 K source | at most 4.0 dB | 1.85 dB | 2.32 dB (ff_hot_rhigh) | |
+| S11 at 1.5 GHz | at most -7 dB | -28.1 dB | -22.2 dB (ss_hot_rlow) | |
+| S11 minimum (project row at tt) | 1.45 to 1.55 GHz | 1.512 GHz | 1.507 to 1.516 GHz over the corners | |
+| Rollet K, 0.1 to 10 GHz | above 1 | 5.7 | 4.5 (ff_hot_rhigh) | |
+| calibration cycles, reset release to done | at most 80 | 59 | 59 | 59 |
 | code against the exhaustive sweep | at most 1 LSB | 0 | 0 | 0 |
-| 1.5 GHz tone gain after calibration | at least 12 dB | 14.37 dB | 13.81 dB (ff_cold_rhigh) | |
-| power after calibration | at most 10 mW | 4.91 mW | | |
-| S21 change after a 60 mV threshold shift, re-trimmed (stretch) | at most 1 dB | 0.07 dB (3.52 dB lost on the fixed code) | | |
+| 1.5 GHz tone gain after calibration | at least 12 dB | 14.06 dB | 13.54 dB (ff_cold_rhigh) | |
+| power after calibration | at most 10 mW | 5.11 mW | | |
+| S21 change after a 60 mV threshold shift, re-trimmed (stretch) | at most 1 dB | 0.08 dB (3.61 dB lost on the fixed code) | | |
 | Verilog-A model agreement, IIP3, controller bench, reset test, flow | | not built yet | | |
 
 The trimmed code is 20 at tt, 43 at ss_hot_rlow, 33 at ss_cold_rlow, 9 at
-ff_cold_rhigh and 16 at ff_hot_rhigh, so every corner is at least 4 codes
-from either end of the DAC. The drift case trims to code 52. The SAR code
-equals the exhaustive sweep's code at every corner and sample.
+ff_cold_rhigh and 16 at ff_hot_rhigh, and 18 to 23 over the mismatch
+samples, so every corner is at least 4 codes from either end of the DAC.
+The drift case trims to code 52. The SAR code equals the exhaustive
+sweep's code at every corner and sample. The supply current of the two
+clock periods before the tone differs by at most 0.19% (ff_hot_rhigh),
+against the bench's 0.5% limit.
 
 ### Block benches
 
@@ -91,9 +98,11 @@ The same run gives the block rows of the project's own budgets.
 | sensor and comparator together | at most 1 uA | 1.0017 uA (ff_hot_rhigh), not met |
 | comparator offset sigma, inputs at vdd - 0.1 V / vdd - 0.3 V | at most 1 mV | 0.465 mV / 0.465 mV (10 samples) |
 
-The sensor bench (`sensor_transfer`) printed the following at the
-crossing of node A and node B in that run. The crossing is the first code
-at which node A is above node B, one above the code that the search keeps.
+A capacitance-only extraction changes no DC current, so the sensor's
+operating point on the extracted core equals the schematic's. At the
+crossing of node A and node B (`sensor_transfer`, the first code at which
+node A is above node B, one above the code that the search keeps) it
+reads:
 
 | Figure | ss_hot_rlow | ff_hot_rhigh | ss_cold_rlow | tt | ff_cold_rhigh |
 |---|---|---|---|---|---|
@@ -107,36 +116,158 @@ at which node A is above node B, one above the code that the search keeps.
 | gate step (mV) | 41.0 | 62.0 | 39.6 | 50.9 | 62.8 |
 | signal (mV per LSB) | 0.65 | 1.30 | 0.55 | 0.87 | 1.15 |
 
+
 The step follows the rppd corner, temperature and iref, as it must, since
 the target is gm = k / R_step.
 
 The comparator bench (`strongarm_offset`) found a nominal offset of 4 uV,
 the resolution of its search, at every corner. A 0.2 mV input is decided
-10.8 to 13.9 ns after the clock rises, of which 10 ns is the deliberate
+10.8 to 13.9 ns after the clock rises (schematic run of the first landing), of which 10 ns is the deliberate
 delay of the latch clock, inside the 50 ns high phase.
+
+## Drawn core
+
+lna_core is drawn by `layout/lna_core.py` from the kit's `SG13_dev` nmos
+and ptap1 PCells, with its straps and vias placed by explicit coordinates.
+`make layout` writes `build/layout/lna_core.gds`, which is never
+committed. The core is 97.1 um x 24.9 um.
+
+![lna_core as drawn](doc/lna_core_layout.png)
+
+The picture is made by `make layout-picture` (`layout/picture.py`).
+
+| Part | As drawn |
+|---|---|
+| input array | two mirrored rows of 2.5 um x 0.13 um fingers, each row: dummy, MA MA MB MB, tie, four M1 units, tie, MB MB MA MA, dummy; the two rows share one wide Metal1 gate plate between them |
+| cascode array | a row above the upper input row and a row below the lower one, each cascode unit over or under its input unit, so d1, da and db are short straps |
+| Mb | at the left end beside the MA units, off the RF path |
+| M1 source | its own net on Metal2 and Metal3 to `src`, never on the ties |
+| drain | Metal4 over the `src` Metal3 |
+| replica nets | joined on their own side and carried over the top of the array on six Metal2 tracks, away from the RF nets |
+| ties | a ptap1 ring around the arrays and two tie columns between the replicas and M1 |
+
+The inner nets d1, da and db are labelled in the top cell, so the benches
+probe them by name in the extracted netlist. Magic writes 598 fingers
+(the 582 of the schematic and 16 dummy fingers with every terminal on vss,
+which LVS drops) and 406 fF of wiring capacitance.
+
+`signoff run signoff/core.toml` judges the core alone. In the final CI run
+it gave zero DRC errors, an LVS match (49 devices and 10 ports) and the
+rows below, all of the extracted core or of its GDS.
+
+| Row | Limit | Result |
+|---|---|---|
+| gate-port capacitance at 1.5 GHz, code 20, tt | 620.7 to 720.7 fF | 670.7 fF |
+| MA centroid from M1's | at most 0.5 um | 0.000 um |
+| MB centroid from M1's | at most 0.5 um | 0.000 um |
+| largest distance from N+ outside a well to a substrate tie (LU.b) | at most 20 um | 7.5 um |
+| least space beside Metal1 wider than 0.3 um, run above 1 um | at least 0.22 um | 0.35 um |
+| least space beside Metal2 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.40 um |
+| least space beside Metal3 wider than 0.39 um, run above 1 um | at least 0.24 um | 1.69 um |
+| least space beside Metal4 wider than 0.39 um, run above 1 um | at least 0.24 um | none within the 2 um search |
+
+The geometry rows come from `measure/layout_rules.py`, which reads the
+GDS, follows each gate finger through poly, contacts, metals and vias to
+its labelled net, and fails unless the fingers it finds on `gate`,
+`gate_a` and `gate_b` are those of the netlist simulated. No core has
+metal wider than 10 um, so the 0.6 um rule for wide and long lines has
+nothing to measure here. The kit's DRC deck checks LU.b only as "some part
+of the area within 20 um"; the script measures every part.
+
+### Input match on the extracted core
+
+Extraction writes one device a finger with its drawn junction areas, and
+signoff sets `pre_layout = 0` on each. The input match was checked on that
+form before it was trusted. At tt and code 20 (`core_gate_cap`), the gate
+port is 601.6 fF on the schematic, 630.2 fF with the core split into
+fingers with `pre_layout = 0`, and 670.7 fF on the extracted core, of
+which 34.3 fF is wiring. On the extracted core the S11 minimum lies at
+1.512 GHz (`sparam`, tt) with S11 -28.1 dB at 1.5 GHz, inside the
+1.45 to 1.55 GHz budget, so Lg and Ls stand as they were. Row `gate_cap`
+holds the gate port within 50 fF of 670.7 fF, about 0.03 GHz of input
+resonance, and row `input_resonance` of `signoff/narrowgm.toml` holds the
+S11 minimum inside its budget at tt.
+
+## Crossings
+
+Outside CI, each block's short bench and `sparam` also run at every
+pairing of the transistor extreme (ss, ff), the passive corner (rppd, rsil
+and cmim together, bcs or wcs), the supply extreme (1.08, 1.32 V) and the
+temperature extreme (-40, 125 C) that is not a locked corner, 14 in all.
+iref goes with the transistors as in the locked corners (18 uA with ss,
+22 uA with ff). The corners are in `records/crossings.toml`, and
+`make -j6 crossings` writes the table `records/crossings.md` from runs of
+`signoff sim records/crossings.toml sparam sensor_transfer dac_dnl
+strongarm_offset --corner CORNER --samples 0` with the extracted core.
+
+| Figure | Over the 14 crossings | Where |
+|---|---|---|
+| trimmed code | 9 to 43 | ff_cold_rhigh_hv, ss_hot_rlow_lv |
+| S21 at 1.5 GHz, trimmed | 13.75 to 14.34 dB | ff_cold_rhigh_lv, ss_hot_rlow_hv |
+| NF at 1.5 GHz | 1.47 to 2.35 dB | ff_cold_rlow_lv, ss_hot_rhigh_hv |
+| S11 at 1.5 GHz | -32.7 to -20.2 dB | ss_cold_rhigh_lv, ss_hot_rlow_hv |
+| Rollet K, least | 4.3 | ff_hot_rhigh_hv |
+| replica and cascode VDS - Vdsat at code 63, least | 0.115 V | ff_hot_rlow_lv |
+| sensor signal, least | 0.53 mV per LSB | ss_cold_rlow_hv |
+| Icmp / Istep | 49.67 to 50.12 | ff_cold_rlow_hv, ss_hot_rhigh_lv |
+| DAC DNL, most | 0.004 LSB | ss_hot_rlow_lv |
+| sensor and comparator current, off, most | 1.061 uA, not met | ff_hot_rhigh_hv |
+
+Every row of `signoff/narrowgm.toml` that these benches feed is met at
+every crossing, and every code stays at least 4 codes from either end of
+the DAC. The one budget missed is the off current of the sensor and
+comparator at 125 C and 1.32 V with ff transistors (1.061 uA at
+ff_hot_rhigh_hv, 1.052 uA at ff_hot_rlow_hv), which is leakage, as at
+the locked ff_hot_rhigh (1.002 uA). The same crossings on the schematic,
+before the core was drawn, gave S21 from 14.12 to 14.55 dB and the same
+codes.
+
+A 30-sample mismatch run of the sensor at tt (`make sensor-mismatch`,
+`records/sensor_mismatch.txt`) gave a sigma of 2.87% of the mean for M1's
+gm at the code that the sensor picks on the extracted core, against the
+2.5% budget, with the code from 18 to 26. The same run on the schematic
+gave 3.79%, because there each of the eight MA and MB instances draws one
+channel length, where the extraction gives every finger its own. The MA
+against MB threshold draw over the 50 mV step accounts for about 2.4% of
+the remainder, so the budget needs about 1.5 times the replica area. It
+is listed in `signoff/pending`. Through S21's dependence on gm (about
+gm^0.65) this sigma is about 0.16 dB, inside the 0.3 dB mismatch budget,
+and the trimmed S21 of the 10-sample run stays within the spread rows.
 
 ## CPU time
 
-ngspice's own elapsed time for one run at tt in the final `.ci/run`, on one
-thread, with the other seven cores busy with runs of their own:
+Process CPU time of one run, as the bench reads it from the operating
+system, over every corner and sample of the final `.ci/run`, each run on one
+thread with the other seven cores busy with runs of their own:
 
 | Run | Time | Budget |
 |---|---|---|
-| calibration (power-up transient 107 s, 64-code sweep 88 s) | 194 s | 4 CPU minutes |
-| sparam (six SAR trials, .sp and .noise) | 9.7 s | 2 CPU minutes |
+| calibration (power-up transient 480 to 576 s, then the 64-code sweep) | 729 to 877 s | 4 CPU minutes, not met |
+| sparam (six SAR trials, .sp and .noise) | 41 to 63 s | 2 CPU minutes |
+| sparam_fixed | 4.7 to 10.6 s | |
+| drift | 105 s | |
+| retrim | 79 to 125 s | |
+| sensor_transfer | 31 to 38 s | |
 
-The process CPU time that the bench takes from the operating system agrees
-within 1 s. Over every corner and sample of that run the calibration took
-182 to 218 s and the sparam runs 8.5 to 10.6 s. The margin on the
-calibration budget is thin: the CI run before it, on the same circuit,
-took 212 to 251 s, above 240 s at ss_cold_rlow (251 s) and ff_cold_rhigh
-(249 s). The signoff part of `.ci/run` took 13 minutes on 8 cores.
+The extracted core has one device a finger, 598 in place of 49, which
+makes every run three to four times slower than on the schematic, where a
+calibration run took 169 s at tt. The comparator's offset search
+(`strongarm_offset`), which does not touch the core, took 142 s at tt
+(`signoff sim`, schematic comparator). Trials that start their clock at
+1 ns and read at 21.5 ns, a sweep that alters the code sources in place
+and a power-up that releases reset at the end of the supply ramp cut the
+calibration run by about a fifth, and the rest of its time is the
+59-cycle search, about 600 time steps a cycle. The calibration budget is
+listed in `signoff/pending`. The whole `.ci/run` took 42 minutes on 8
+cores, against the aim of 30.
 
 ## Set-up and use
 
 On a fresh machine with the EDA tools and the PDK in place, two commands
-do all the set-up. Each installs the Python packages of `requirements.txt`
-and builds the controller's d_cosim library from `rtl/` with Verilator.
+do all the set-up. Each installs the Python packages of `requirements.txt`,
+builds the controller's d_cosim library from `rtl/` with Verilator and
+draws the core into `build/layout/lna_core.gds` with KLayout's Python
+(`$PYTHON_EXE`), which carries the kit's PCell library.
 
 | Command | What it does |
 |---|---|
@@ -144,7 +275,9 @@ and builds the controller's d_cosim library from `rtl/` with Verilator.
 | `make test` | the measurement and controller tests (pytest) |
 
 `make sparam CORNER=ss_hot_rlow` runs one small-signal bench at one
-corner. `.ci/run` installs what it uses, empties HOME, builds everything,
+corner. The records outside CI are `make crossings`, `make
+sensor-mismatch` and `make retrim-pairings`, and `make layout-picture`
+draws the core's picture again. `.ci/run` installs what it uses, empties HOME, builds everything,
 runs `make test` and then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
 
@@ -152,12 +285,23 @@ runs `make test` and then `signoff run` on every configuration in
 
 The project needs the `signoff` command, the machine's tested sign-off
 tool. `signoff run signoff/narrowgm.toml` runs every bench at every locked
-corner and sample and holds each figure to the specification's limits. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. The verdict
-today is SIGNOFF OPEN. Every item that fails is listed in
-`signoff/pending` with its reason, together with each part that is not
-built yet: the Verilog-A model, the controller bench and reset test, the
-OpenROAD flow, the drawn core and the planted faults.
+corner and sample on the extracted core and holds each figure to the
+specification's limits. `signoff run signoff/core.toml` judges the drawn
+core alone: DRC, LVS, extraction and its own rows. The last line of a run
+is the verdict, and only SIGNOFF PASS is signed off. In the final CI run
+the verdict was SIGNOFF PASS for `core` and SIGNOFF OPEN for `narrowgm`.
+Every item that fails is listed in `signoff/pending` with its reason,
+together with each part that is not built yet: the Verilog-A model, the
+controller bench and reset test, the OpenROAD flow, and the two planted
+faults that go with the model and the logic.
+
+The planted faults are patches in `tests/faults/`, each a slip a designer
+could make, which signoff applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `m1_source_on_ties` | the M1 source strap drawn from tie column to tie column, onto the ties | LVS of `signoff/core.toml` (src shorted to the substrate) |
+| `icmp_sink_49_fingers` | the Icmp sink drawn with 49 iref diode fingers instead of 50 | row `sensor_ratio` at every corner (Icmp / Istep 48.70 to 49.13) |
 
 ## Benches
 
@@ -169,13 +313,20 @@ OpenROAD flow, the drawn core and the planted faults.
 | drift | command | trim, then `delvto` of 60 mV on the inner instances of M1, MA and MB found by their gate nets, trim again |
 | retrim | command | trim at the corner, hold the code at the other supply and temperature extremes, trim again at the other temperature |
 | dac_dnl | deck | DAC current at every code with its real load, DNL, INL, compliance and the major-carry transient |
-| sensor_transfer | deck | sensor operating point at the crossing and at code 63, step, Icmp, off current and vbias step |
+| sensor_transfer | command | sensor operating point at the crossing and at code 63, step, Icmp, off current and vbias step, with M1, the replicas and their cascodes found by their nets in the netlist given |
 | strongarm_offset | deck | comparator offset by binary search, decision time and clock-low current |
+| core_gate_cap | deck, core.toml | gate-port capacitance of lna_core at 1.5 GHz, biased at code 20 |
+| layout_rules | command, core.toml | centroids, substrate tie distance and wide-metal spacing measured on the GDS |
+| retrim_pairings | command, records only | trims at each supply and temperature extreme pairing, held codes at the others |
 
-A trim or sweep that ends on code 0 or 63 fails its bench. The drift bench
+A trim or sweep that ends on code 0 or 63 fails its bench. A trial that
+ngspice stops on a time step too small is run once more with a 0.1 ns
+step, and any other stop fails the bench. The calibration bench fails when
+the supply current of the two clock periods before the tone differs by
+more than 0.5%. The drift bench
 fails unless M1's current at the fresh code falls by at least 0.9 times
-gm after the shift x 60 mV and at most 1.1 times the fresh gm x 60 mV. The noise figure is referred to a
-290 K source at every corner (the bench source is a `portnum` port, whose
+gm after the shift x 60 mV and at most 1.1 times the fresh gm x 60 mV.
+The noise figure is referred to a 290 K source at every corner (the bench source is a `portnum` port, whose
 resistance ngspice keeps noiseless in `.noise`).
 
 `measure/` reads ngspice's raw files and computes S-parameters (with
@@ -185,17 +336,43 @@ written here in `tests/cases/`.
 
 ## Re-trim
 
-A trim holds for the temperature and supply at which it was taken. With
-the code held, the `retrim` bench moved S21 by -0.60 to +0.63 dB across
-the whole temperature range and by -0.92 to +0.76 dB across the supply
-range, at the locked corners in the run above. A low pulse on `rst_n`
-starts a new search, and a second trim at the other temperature extreme
-came within 0.17 dB of the first. The search must be repeated after the
-supply has moved by more than 0.1 V or the temperature by more than 100 C
-since the last trim. Taking the change as linear between the extremes, either
-limit costs a held code about 0.4 dB, which fits inside the 1.5 dB spread
-beside the 0.58 dB that the trim itself leaves. The rule rests on the
-locked corners only, and is listed as open in `signoff/pending`.
+A trim holds for the supply and temperature at which it was taken. A low
+pulse on `rst_n` makes the controller search again. The search must be
+repeated after the supply has moved by more than 0.1 V or the temperature
+by more than 100 C since the last trim.
+
+The rule rests on the `retrim_pairings` bench (`make retrim-pairings`,
+`signoff sim records/crossings.toml retrim_pairings --corner CORNER`, run
+on the schematic before the core was drawn). At each locked process corner
+it trims at the four pairings of 1.08 or 1.32 V with -40 or 125 C and holds
+each code. It then measures S21 at the other three pairings, at the rule's
+limits (0.1 V, 100 C and both together, towards mid-range), and at a 0.1 V
+step with the temperature at its other extreme. Its trims are scripted
+searches through the comparator at each condition, not `rst_n` pulses in a
+transient.
+
+| Corner | Codes at 1.08 V -40 C, 1.08 V 125 C, 1.32 V -40 C, 1.32 V 125 C | Trimmed S21 | Held S21 within the rule | Held S21 beyond it |
+|---|---|---|---|---|
+| tt | 22, 28, 16, 20 | 14.31 to 14.50 dB | 13.90 to 15.17 dB | 13.15 to 15.65 dB |
+| ss_hot_rlow | 33, 43, 25, 33 | 14.82 to 14.91 dB | 14.25 to 15.65 dB | 13.44 to 16.18 dB |
+| ss_cold_rlow | 33, 43, 25, 33 | 14.42 to 14.55 dB | 13.86 to 15.27 dB | 13.06 to 15.79 dB |
+| ff_cold_rhigh | 13, 16, 9, 11 | 13.71 to 14.00 dB | 13.49 to 14.52 dB | 12.76 to 14.96 dB |
+| ff_hot_rhigh | 13, 16, 9, 11 | 14.12 to 14.36 dB | 13.87 to 14.89 dB | 13.14 to 15.35 dB |
+
+A held code moves S21 by up to 0.38 dB for 0.1 V of supply and up to
+0.46 dB for 100 C, most when cooling from 125 C, and by up to 0.77 dB for
+both together. Against the typical 14.42 dB of that run, a held code
+within the rule stays 0.93 dB below to 1.23 dB above, including the trim's
+own spread of -0.71 to +0.49 dB over these pairings, which leaves 0.27 dB
+of the 1.5 dB spread at ss_hot_rlow. Over the whole range a held code
+leaves the spread (12.76 to 16.18 dB). Supply is the stronger variable,
+about 3.5 dB/V, and the whole supply range alone leaves only 0.02 dB, so
+the 0.1 V limit cannot widen. Without the temperature limit only 0.10 dB
+would remain, so both limits stay.
+
+The `retrim` bench of CI holds the trimmed code at the other temperature
+and supply extremes at every locked corner, then trims again at the other
+temperature (row `retrim_recovered`).
 
 ## Departures from the plan
 
@@ -211,6 +388,13 @@ locked corners only, and is listed as open in `signoff/pending`.
   offset budget about fivefold with the inputs near vdd.
 - A 6 pF cmim on each comparator input holds the clock kick off the
   sensor nodes.
+- In the drawn input rows the MA and MB units stand in pairs (MA MA MB MB
+  on either side of M1) rather than alternating one by one, which halves
+  the pieces of each replica net. The rows are mirror-symmetric, so the
+  centroids still coincide.
+- The search takes 59 clock cycles from the reset release, where the plan
+  counted 58: two synchroniser edges, one edge out of idle, eight settle
+  cycles and six trials of eight.
 
 The failures behind these changes are in `doc/failures.rst`, and the
 review's findings with the runs that cover them in `doc/design_review.rst`.
