@@ -170,3 +170,29 @@ with a 0.1 ns step, and the bench accepts a stop only where that repeat
 follows it. Any other stop, or a repeat that stops again, fails the bench.
 The first attempt uses ngspice's default largest step again, which cost no
 more time than 2 ns in the earlier timing runs.
+
+Sensed gm mismatch above its budget
+-----------------------------------
+
+The 30-sample sensor run at tt (``make sensor-mismatch``) gave a sigma of
+3.79% of the mean for M1's gm at the code the sensor picks on the
+schematic, and 2.87% on the extracted core, against the 2.5% budget. The
+MA against MB threshold draw over the 50 mV step is about 2.4% of gm, the
+length draw between the replicas about 1.3% on the schematic (one draw per
+instance) and much less on the extracted core (one draw per finger), the
+step 0.7% and Icmp against Istep 0.5%. No fix is made yet. About 1.5 times
+the replica area, with Icmp and the rsil loads scaled to keep the target
+and the headroom, would meet the budget. The trimmed S21 of the 10-sample
+run stays within the spread rows, and the miss is listed in
+``signoff/pending``.
+
+Off current over its budget at 1.32 V
+-------------------------------------
+
+At the crossing ff_hot_rhigh_hv (ff, 1.32 V, 125 C, high passives) the
+sensor and comparator drew 1.061 uA with the sensor off, against 1 uA, and
+1.052 uA at ff_hot_rlow_hv (``make crossings``). It is subthreshold and
+junction leakage of the sensor's PMOS switches and mirrors and of the
+comparator with its clock low, the same cause as the 1.002 uA at the
+locked ff_hot_rhigh. No fix is made yet, and the goal is listed in
+``signoff/pending``.
