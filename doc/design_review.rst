@@ -201,10 +201,10 @@ below. Figures are from the extracted core unless the row says otherwise.
        releases reset at the end of the supply ramp and steps at up to
        5 ns, which left the tone gain unchanged. No row, corner or sample
        was dropped. The calibration run on the extracted core still takes
-       729 to 877 s in the final CI run against the plan's 240 s, because
-       the search takes about 600 time steps a cycle on 598 finger devices.
-       That miss is listed in ``signoff/pending``, and CI took 42 minutes
-       on 8 cores.
+       640 to 877 s in the last two CI runs against the plan's 240 s,
+       because the search takes about 600 time steps a cycle on 598 finger
+       devices. That miss is listed in ``signoff/pending``, and CI took 37
+       to 42 minutes on 8 cores.
      - CPU time of every bench and CI's wall time in the README.
    * - AB-4
      - A core row of gm(M1) against the replicas' gm cannot fail, because a

@@ -237,17 +237,18 @@ and the trimmed S21 of the 10-sample run stays within the spread rows.
 ## CPU time
 
 Process CPU time of one run, as the bench reads it from the operating
-system, over every corner and sample of the final `.ci/run`, each run on one
-thread with the other seven cores busy with runs of their own:
+system, over every corner and sample of the last two `.ci/run`s on a clean
+clone (the second on the final commit, with the same figures), each run on
+one thread with the other seven cores busy with runs of their own:
 
 | Run | Time | Budget |
 |---|---|---|
-| calibration (power-up transient 480 to 576 s, then the 64-code sweep) | 729 to 877 s | 4 CPU minutes, not met |
-| sparam (six SAR trials, .sp and .noise) | 41 to 63 s | 2 CPU minutes |
-| sparam_fixed | 4.7 to 10.6 s | |
-| drift | 105 s | |
-| retrim | 79 to 125 s | |
-| sensor_transfer | 31 to 38 s | |
+| calibration (power-up transient 416 to 602 s, then the 64-code sweep) | 640 to 877 s | 4 CPU minutes, not met |
+| sparam (six SAR trials, .sp and .noise) | 39 to 63 s | 2 CPU minutes |
+| sparam_fixed | 4.7 to 11.2 s | |
+| drift | 75 to 105 s | |
+| retrim | 70 to 125 s | |
+| sensor_transfer | 31 to 40 s | |
 
 The extracted core has one device a finger, 598 in place of 49, which
 makes every run three to four times slower than on the schematic, where a
@@ -258,8 +259,8 @@ calibration run took 169 s at tt. The comparator's offset search
 and a power-up that releases reset at the end of the supply ramp cut the
 calibration run by about a fifth, and the rest of its time is the
 59-cycle search, about 600 time steps a cycle. The calibration budget is
-listed in `signoff/pending`. The whole `.ci/run` took 42 minutes on 8
-cores, against the aim of 30.
+listed in `signoff/pending`. The whole `.ci/run` took 42 and 37 minutes
+on 8 cores, against the aim of 30.
 
 ## Set-up and use
 
