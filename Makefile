@@ -7,6 +7,7 @@ all: cosim layout
 include rtl/rtl.mk
 include layout/layout.mk
 include records/records.mk
+include flow/flow.mk
 
 requirements: build/requirements.stamp
 

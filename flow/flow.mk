@@ -1,0 +1,5 @@
+PYTHON ?= python3
+
+.PHONY: flow
+flow:
+	$(PYTHON) -m benches.flow --folder build/flow
