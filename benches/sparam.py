@@ -13,7 +13,7 @@ def small_signal(here, tag, code_lines, alters=()):
         *alters,
         "sp lin 199 0.1g 10g",
         f"write {here.folder}/{tag}_sp.raw all",
-        "noise v(rfout) v1 lin 1 1.5g 1.5g",
+        "noise v(rfout) v1 lin 21 1g 2g",
         f"write {here.folder}/{tag}_noise.raw all",
     ]
 
@@ -24,6 +24,10 @@ def figures(here, tag):
     values = sparam.figures(network, f0=1.5e9, band=(0.1e9, 10e9))
     nf = noise.nf_from_raw(here.folder / f"{tag}_noise.raw", f0=1.5e9, rs=50.0,
                            temp_c=here.temp, source="port")
+    frequency, curve = noise.nf_curve_from_raw(here.folder / f"{tag}_noise.raw", rs=50.0,
+                                               temp_c=here.temp, source="port")
+    rows = [f"{hertz:.6e},{figure:.4f}" for hertz, figure in zip(frequency, curve)]
+    (here.folder / f"{tag}_nf.csv").write_text("\n".join(["frequency_hz,nf_db", *rows, ""]))
     return {"s21_db": values["s21_db"], "s11_db": values["s11_db"],
             "s22_db": values["s22_db"], "nf_db": nf, "k_min": values["k_min"],
             "mu_min": values["mu_min"], "s11_min_ghz": sparam.s11_minimum_hz(network) / 1e9}

@@ -40,6 +40,19 @@ def noise_figure_db(inoise, rs, temp_c, source="resistor"):
     return float(figure) if figure.ndim == 0 else figure
 
 
+def nf_curve_from_raw(path, rs, temp_c, source="resistor"):
+    """Frequencies and noise figures of every point of a .noise sweep."""
+    plot = raw.find_plot(raw.read(path), "Noise Spectral Density")
+    frequency = plot.vector(plot.scale)
+    inoise = plot.vector("inoise_spectrum")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: noise frequencies are not increasing")
+    try:
+        return frequency, np.atleast_1d(noise_figure_db(inoise, rs, temp_c, source))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 def nf_from_raw(path, f0, rs, temp_c, source="resistor"):
     plot = raw.find_plot(raw.read(path), "Noise Spectral Density")
     frequency = plot.vector(plot.scale)

@@ -107,3 +107,26 @@ def test_port_source_pad(ngspice, temp_c, kelvin):
 def test_unknown_source_kind():
     with pytest.raises(MeasureError, match="unknown noise source"):
         noise.noise_figure_db(1e-9, 50, 27, source="diode")
+
+
+def test_sweep_curve(tmp_path):
+    # noise power 2x at 1 GHz and 4x at 2 GHz: 3.01 and 6.02 dB, in order
+    power = 4 * Boltzmann * 290 * 50 * np.array([2.0, 4.0])
+    path = sweep_file(tmp_path / "curve.raw", [1e9, 2e9], np.sqrt(power))
+    frequency, figure = noise.nf_curve_from_raw(path, 50, 16.85)
+    assert list(frequency) == [1e9, 2e9]
+    assert figure == pytest.approx(10 * np.log10([2.0, 4.0]), abs=1e-9)
+
+
+def test_sweep_curve_out_of_order(tmp_path):
+    power = 4 * Boltzmann * 290 * 50 * np.array([2.0, 4.0])
+    path = sweep_file(tmp_path / "curve.raw", [2e9, 1e9], np.sqrt(power))
+    with pytest.raises(MeasureError, match="not increasing"):
+        noise.nf_curve_from_raw(path, 50, 16.85)
+
+
+def test_sweep_curve_below_one(tmp_path):
+    power = 4 * Boltzmann * 290 * 50 * np.array([2.0, 0.5])
+    path = sweep_file(tmp_path / "curve.raw", [1e9, 2e9], np.sqrt(power))
+    with pytest.raises(MeasureError, match="curve.raw: noise factor"):
+        noise.nf_curve_from_raw(path, 50, 16.85)
