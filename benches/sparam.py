@@ -13,7 +13,9 @@ def small_signal(here, tag, code_lines, alters=()):
         *alters,
         "sp lin 199 0.1g 10g",
         f"write {here.folder}/{tag}_sp.raw all",
+        # a swept .noise leaves its integrated plot current, one after the densities
         "noise v(rfout) v1 lin 21 1g 2g",
+        "setplot previous",
         f"write {here.folder}/{tag}_noise.raw all",
     ]
 
