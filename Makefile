@@ -2,11 +2,12 @@ PYTHON ?= python3
 CORNER ?= tt
 
 .PHONY: all test calibration sparam requirements clean
-all: cosim layout
+all: cosim layout model
 
 include rtl/rtl.mk
 include layout/layout.mk
 include records/records.mk
+include model/model.mk
 include flow/flow.mk
 
 requirements: build/requirements.stamp

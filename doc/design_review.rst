@@ -223,10 +223,16 @@ below. Figures are from the extracted core unless the row says otherwise.
      - The model's parameters came from M1 and the sensor only, so it cannot
        follow the passive corners.
      - can break model agreement
-     - The model bench is to run ``lna_passives`` alone and read M1's Cgs
-       and Cgd at the corner.
-     - Not built yet: the model and its bench are listed in
-       ``signoff/pending``.
+     - The model bench runs ``lna_passives`` alone as a five-port at the
+       corner's rppd and cmim and fits Cdc, Lg, Rbias, Ls, RL, Ld and the
+       tap from it, and it fits M1's Cgs, Cgd, Cgb and the direct
+       gate-drain capacitance from admittances of the extracted
+       ``lna_core`` at four codes.
+     - Row ``model_agreement`` on the ``model`` bench at every corner
+       (S21 error 0.03 to 0.15 dB in ``signoff sim`` runs of each corner). The circuit
+       fault ``rl_half_length`` moves the model's S21 with the
+       transistors' (11.83 against 11.67 dB at tt, ``signoff sim`` of the
+       patched copy).
    * - AB-6
      - The supply current still moved in the last 200 ns before the tone
        (4.19 to 4.25 mA at tt, 5.47 to 5.63 mA at ss_hot_rlow), so

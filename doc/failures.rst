@@ -196,3 +196,35 @@ junction leakage of the sensor's PMOS switches and mirrors and of the
 comparator with its clock low, the same cause as the 1.002 uA at the
 locked ff_hot_rhigh. No fix is made yet, and the goal is listed in
 ``signoff/pending``.
+
+Model gm law off by 10% at low current
+--------------------------------------
+
+The first model took M1's gm from a square law joined to velocity
+saturation, I = beta/2 vov^2 / (1 + theta vov). Fitted to the operating
+points of the extracted core at eight codes, it missed gm against current
+by 9.8% rms at tt, most at the low codes, where M1 runs near weak
+inversion (gm/ID about 11 S/A). The overdrive now joins the square law to
+weak inversion through a slope factor n, and the same points fit to 1.0%
+rms (``law_rms`` of the ``model`` bench).
+
+Model S21 high and S11 far off without the gate parasitics
+----------------------------------------------------------
+
+With Cgs, Cgd and the passives alone, the model read S21 0.4 dB above the
+transistors at tt and S11 11 dB away. The extracted core has a gate
+resistance and 13 fF of direct gate-drain capacitance that the first
+model lacked, and together they move the input match. Both are now fitted
+from the core's admittances, which brought the S21 error to 0.15 dB at tt.
+S11 is still 4 to 8 dB less deep in the model than on the transistors,
+which no row judges.
+
+Noise figure curve read from the integrated plot
+------------------------------------------------
+
+When ``sparam`` first swept .noise from 1 to 2 GHz, the bench failed with
+"no plot named like 'Noise Spectral Density'", because a swept .noise
+leaves its integrated-noise plot current and ``write`` saved only that
+one. The deck now selects the previous plot, the densities, before
+writing. The noise figure at 1.5 GHz read the same as with the single
+point (1.848 dB at tt).

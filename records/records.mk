@@ -32,3 +32,17 @@ build/retrim_pairings/%.txt: $(RECORDS) | requirements
 	signoff sim $(RECORDS) retrim_pairings --corner $* --samples 0 -j 1 \
 		--out build/retrim_pairings/$* > $@.part 2>&1
 	mv $@.part $@
+
+# model bench at every locked corner, then the tt fit run alone against temperature and supply
+.PHONY: model-sweep
+model-sweep: records/model_sweep.md
+
+build/model_sweep/%.txt: signoff/narrowgm.toml | requirements model layout
+	mkdir -p build/model_sweep
+	signoff sim signoff/narrowgm.toml model --corner $* --samples 0 -j 1 \
+		--out build/model_sweep/$* > $@.part 2>&1
+	mv $@.part $@
+
+records/model_sweep.md: $(LOCKED_CORNERS:%=build/model_sweep/%.txt) model/sweep.py
+	$(PYTHON) -m model.sweep build/model_sweep $(LOCKED_CORNERS) > $@.part
+	mv $@.part $@

@@ -18,7 +18,7 @@ def test_fault_applies(patch, tmp_path):
     executable = shutil.which("patch")
     if executable is None:
         pytest.fail("patch is not on PATH")
-    for folder in ("circuits", "layout"):
+    for folder in ("circuits", "layout", "rtl"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     result = subprocess.run([executable, "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)

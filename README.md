@@ -42,7 +42,8 @@ current. Once the code is held, the sensor and comparator are powered down.
 | bias_ref | circuits/bias_ref.spice | iref diode, whose gate line also feeds gm_sensor, and the PMOS gate line for dac6 |
 | logic_io | circuits/logic_io.spice | sg13g2_stdcell buffers between the controller and the analog blocks |
 | narrowgm | circuits/narrowgm.spice | top level, wiring only |
-| sar_ctrl | rtl/sar_ctrl.sv | SAR controller, run in ngspice through d_cosim |
+| sar_ctrl | rtl/sar_ctrl.sv, flow/ | SAR controller, run in ngspice through d_cosim, placed and routed on sg13g2_stdcell |
+| narrowgm_lna | model/narrowgm_lna.va | Verilog-A model of the trimmed amplifier and its sensor, compiled by OpenVAF |
 
 ## Results
 
@@ -70,7 +71,16 @@ fixed-seed samples at tt.
 | 1.5 GHz tone gain after calibration | at least 12 dB | 14.06 dB | 13.54 dB (ff_cold_rhigh) | |
 | power after calibration | at most 10 mW | 5.11 mW | | |
 | S21 change after a 60 mV threshold shift, re-trimmed (stretch) | at most 1 dB | 0.08 dB (3.61 dB lost on the fixed code) | | |
-| Verilog-A model agreement, IIP3, controller bench, reset test, flow | | not built yet | | |
+| S21, model against transistors at the trimmed code (model) | at most 0.5 dB | 0.15 dB | 0.15 dB (tt); 0.03 to 0.10 dB elsewhere | |
+| IIP3 from the model (stretch) | at least -10 dBm | 0.56 dBm | -2.53 dBm (ff_cold_rhigh) | |
+| controller bench around the model, failed checks | 0 | 0 | | |
+| unknown controller outputs in the Icarus reset test | 0 | 0 | | |
+| route violations of sar_ctrl | 0 | 0 | | |
+| worst setup or hold slack of sar_ctrl, 5% derate, slow / fast Liberty | at least 0 ns | | 0.53 ns / 0.19 ns (hold) | |
+
+The model rows come from the Verilog-A model, fitted at each corner by the
+`model` bench (below), and the controller and flow rows from the `logic`
+and `flow` benches, which run once.
 
 The trimmed code is 20 at tt, 43 at ss_hot_rlow, 33 at ss_cold_rlow, 9 at
 ff_cold_rhigh and 16 at ff_hot_rhigh, and 18 to 23 over the mismatch
@@ -188,6 +198,70 @@ holds the gate port within 50 fF of 670.7 fF, about 0.03 GHz of input
 resonance, and row `input_resonance` of `signoff/narrowgm.toml` holds the
 S11 minimum inside its budget at tt.
 
+## Model
+
+`model/narrowgm_lna.va` stands for the trimmed amplifier at one code,
+supply and temperature, with the pins of the macro except that `sense`,
+the sensor difference at the comparator input, takes the place of the
+clocked `cmp`. `model/README.md` gives its equations and parameters. It is
+continuous-time, so OpenVAF compiles it (`make model`) and ngspice loads it
+with `pre_osdi`.
+
+The `model` bench fits it at every corner from short runs of the blocks
+through the netlist that signoff gives: operating points of the whole
+circuit at eight codes (M1's current and gm, the mirror, the sensor
+difference, step and Icmp), gate sweeps and admittances of the extracted
+lna_core (gm3, temperature coefficients, Cgs, Cgd and the other core
+capacitances, drain noise), and lna_passives alone as a five-port at the
+corner's rppd and cmim. Nothing is read from a stored table, and a fit
+that does not converge or a missing block result fails the bench. The same
+bench then trims the transistors and compares S21 at 1.5 GHz at the
+trimmed code, and finds IIP3 from two-tone transients of the model at
+-40, -35 and -30 dBm, failing unless the third-order product rises
+3 +- 0.3 dB per dB.
+
+| Corner | Code, transistors / model | S21, model / transistors | NF, model / transistors | IIP3 (model) |
+|---|---|---|---|---|
+| tt | 20 / 20 | 14.26 / 14.10 dB | 1.71 / 1.85 dB | 0.56 dBm |
+| ss_hot_rlow | 43 / 42 | 14.58 / 14.55 dB | 2.13 / 2.27 dB | 10.45 dBm |
+| ss_cold_rlow | 33 / 33 | 14.37 / 14.27 dB | 1.37 / 1.47 dB | 8.47 dBm |
+| ff_cold_rhigh | 9 / 9 | 13.51 / 13.58 dB | 1.41 / 1.53 dB | -2.53 dBm |
+| ff_hot_rhigh | 16 / 17 | 13.90 / 13.83 dB | 2.16 / 2.32 dB | 2.37 dBm |
+
+The model reads NF 0.10 to 0.16 dB low, because it has no induced gate
+noise, and its S11 is 4 to 8 dB less deep than the transistors'. Neither is
+a row. `make model-sweep` runs the bench at the five corners and the tt
+fit alone from -40 to 125 C and 1.08 to 1.32 V, and writes
+`records/model_sweep.md`. There the model's trimmed code moves from 16 to
+26 and its trimmed S21 stays within 14.26 to 14.35 dB, against 13.56 to
+14.83 dB with the code fixed at 20. Away from the fit's own temperature
+the model moves only through its fitted coefficients, so this record is
+narrower than the transistor spread of the `retrim_pairings` runs.
+
+## Controller and flow
+
+The `logic` bench runs sar_ctrl in d_cosim around the model, with its own
+comparator (the sign of `sense`, taken at the end of the clock's high
+phase). Over the 27 cases of 1.08, 1.2 and 1.32 V, -40, 27 and 125 C and
+18, 20 and 22 uA, it checks that each search ends within 80 cycles on the
+code at which the model's sense changes sign, found by a sweep of the
+model in the same bench, that a low pulse on rst_n after a 60 C
+temperature step ends on the new code, and that a comparator held high or
+low ends on code 0 or 63. It also compiles and runs `rtl/tb_reset.sv` in
+Icarus, which counts every X or Z bit of the outputs in reset, after the
+release, after done and after a reset in mid-search. In the final CI run
+it reported no failure and no unknown output, with searches of at most 59
+cycles.
+
+The `flow` bench runs the stock OpenROAD flow (`$FLOW_HOME`, platform
+ihp-sg13g2) on sar_ctrl with `flow/config.mk` and `flow/sar_ctrl.sdc`: a
+10 MHz clock, cmp valid 30 ns after the clock rises, and the release of
+rst_n at every register within 10 ns. It then times the routed design
+with its extracted parasitics in OpenSTA, one Liberty corner at a time
+(1.08 V 125 C, then 1.32 V -40 C), with a derate of 0.95 early and 1.05
+late. The block is 138 cells on a 100 um x 100 um die. `make flow` runs
+the same into `build/flow`.
+
 ## Crossings
 
 Outside CI, each block's short bench and `sparam` also run at every
@@ -246,6 +320,9 @@ one thread with the other seven cores busy with runs of their own:
 | calibration (power-up transient 416 to 602 s, then the 64-code sweep) | 640 to 877 s | 4 CPU minutes, not met |
 | sparam (six SAR trials, .sp and .noise) | 39 to 63 s | 2 CPU minutes |
 | sparam_fixed | 4.7 to 11.2 s | |
+| model (block runs, fits, transistor trim and the model) | 58 to 78 s (`signoff sim`, one corner at a time) | |
+| logic (27 cases and the reset test) | 5.6 s (`signoff sim`) | |
+| flow (OpenROAD, two threads, and OpenSTA) | 69 s (`signoff sim`) | |
 | drift | 75 to 105 s | |
 | retrim | 70 to 125 s | |
 | sensor_transfer | 31 to 40 s | |
@@ -266,8 +343,8 @@ on 8 cores, against the aim of 30.
 
 On a fresh machine with the EDA tools and the PDK in place, two commands
 do all the set-up. Each installs the Python packages of `requirements.txt`,
-builds the controller's d_cosim library from `rtl/` with Verilator and
-draws the core into `build/layout/lna_core.gds` with KLayout's Python
+builds the controller's d_cosim library from `rtl/` with Verilator,
+compiles the model with OpenVAF and draws the core into `build/layout/lna_core.gds` with KLayout's Python
 (`$PYTHON_EXE`), which carries the kit's PCell library.
 
 | Command | What it does |
@@ -277,8 +354,11 @@ draws the core into `build/layout/lna_core.gds` with KLayout's Python
 
 `make sparam CORNER=ss_hot_rlow` runs one small-signal bench at one
 corner. The records outside CI are `make crossings`, `make
-sensor-mismatch` and `make retrim-pairings`, and `make layout-picture`
-draws the core's picture again. `.ci/run` installs what it uses, empties HOME, builds everything,
+sensor-mismatch`, `make retrim-pairings` and `make model-sweep`. `make
+flow` places and routes the controller into `build/flow`, `make
+layout-picture` draws the core's picture again, and `python3
+doc/curves.py` draws the datasheet's curves from the output of `signoff
+run signoff/narrowgm.toml`. `.ci/run` installs what it uses, empties HOME, builds everything,
 runs `make test` and then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
 
@@ -291,10 +371,8 @@ specification's limits. `signoff run signoff/core.toml` judges the drawn
 core alone: DRC, LVS, extraction and its own rows. The last line of a run
 is the verdict, and only SIGNOFF PASS is signed off. In the final CI run
 the verdict was SIGNOFF PASS for `core` and SIGNOFF OPEN for `narrowgm`.
-Every item that fails is listed in `signoff/pending` with its reason,
-together with each part that is not built yet: the Verilog-A model, the
-controller bench and reset test, the OpenROAD flow, and the two planted
-faults that go with the model and the logic.
+Every item that fails is listed in `signoff/pending` with its reason and
+best figure. Every part of the specification is built.
 
 The planted faults are patches in `tests/faults/`, each a slip a designer
 could make, which signoff applies to a copy of the project:
@@ -303,12 +381,14 @@ could make, which signoff applies to a copy of the project:
 |---|---|---|
 | `m1_source_on_ties` | the M1 source strap drawn from tie column to tie column, onto the ties | LVS of `signoff/core.toml` (src shorted to the substrate) |
 | `icmp_sink_49_fingers` | the Icmp sink drawn with 49 iref diode fingers instead of 50 | row `sensor_ratio` at every corner (Icmp / Istep 48.70 to 49.13) |
+| `rl_half_length` | RL drawn with half its length, about 98 ohm | row `s21`; the model's S21 falls with the transistors' (11.83 against 11.67 dB at tt, `signoff sim` of the patched copy), because the model reads RL from lna_passives |
+| `trial_bit_kept_on_cmp_high` | the controller keeps the trial bit when cmp is high | row `logic_failures` (76 failed checks in a run of the patched copy) |
 
 ## Benches
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| sparam | command | SAR trim through the comparator, then .sp from 0.1 to 10 GHz and .noise at 1.5 GHz, with a Touchstone file |
+| sparam | command | SAR trim through the comparator, then .sp from 0.1 to 10 GHz and .noise from 1 to 2 GHz, with a Touchstone file and the noise figure curve |
 | sparam_fixed | command | the same with the code fixed at 20, the typical trim |
 | calibration | command | vdd ramp, reset release, SAR search by the controller in d_cosim, sensor off, 1.5 GHz tone, and a 64-code sweep of the same circuit |
 | drift | command | trim, then `delvto` of 60 mV on the inner instances of M1, MA and MB found by their gate nets, trim again |
@@ -318,6 +398,9 @@ could make, which signoff applies to a copy of the project:
 | strongarm_offset | deck | comparator offset by binary search, decision time and clock-low current |
 | core_gate_cap | deck, core.toml | gate-port capacitance of lna_core at 1.5 GHz, biased at code 20 |
 | layout_rules | command, core.toml | centroids, substrate tie distance and wide-metal spacing measured on the GDS |
+| model | command | block runs at the corner, the model's fit, the transistor trim, .sp and .noise of both, two-tone IIP3 of the model |
+| logic | command, no corners | sar_ctrl in d_cosim around the model over 27 supply, temperature and iref cases, stuck comparators, and the Icarus reset test |
+| flow | command, no corners | the stock OpenROAD flow on sar_ctrl, then OpenSTA at the slow and fast Liberty corners |
 | retrim_pairings | command, records only | trims at each supply and temperature extreme pairing, held codes at the others |
 
 A trim or sweep that ends on code 0 or 63 fails its bench. A trial that
