@@ -480,5 +480,5 @@ temperature (row `retrim_recovered`).
   counted 58: two synchroniser edges, one edge out of idle, eight settle
   cycles and six trials of eight.
 
-The failures behind these changes are in `doc/failures.rst`, and the
+The datasheet is `doc/datasheet.rst`. The failures behind these changes are in `doc/failures.rst`, and the
 review's findings with the runs that cover them in `doc/design_review.rst`.
