@@ -78,9 +78,11 @@ fixed-seed samples at tt.
 | route violations of sar_ctrl | 0 | 0 | | |
 | worst setup or hold slack of sar_ctrl, 5% derate, slow / fast Liberty | at least 0 ns | | 0.53 ns / 0.19 ns (hold) | |
 
-The model rows come from the Verilog-A model, fitted at each corner by the
-`model` bench (below), and the controller and flow rows from the `logic`
-and `flow` benches, which run once.
+The last six rows are not from that run. The model rows come from the
+Verilog-A model, fitted at each corner by the `model` bench (below), and
+the controller and flow rows from the `logic` and `flow` benches, all in
+`signoff sim` runs of the final commit, one bench at one corner at a
+time. The circuits and the core are those of the CI run.
 
 The trimmed code is 20 at tt, 43 at ss_hot_rlow, 33 at ss_cold_rlow, 9 at
 ff_cold_rhigh and 16 at ff_hot_rhigh, and 18 to 23 over the mismatch
@@ -369,8 +371,11 @@ tool. `signoff run signoff/narrowgm.toml` runs every bench at every locked
 corner and sample on the extracted core and holds each figure to the
 specification's limits. `signoff run signoff/core.toml` judges the drawn
 core alone: DRC, LVS, extraction and its own rows. The last line of a run
-is the verdict, and only SIGNOFF PASS is signed off. In the final CI run
-the verdict was SIGNOFF PASS for `core` and SIGNOFF OPEN for `narrowgm`.
+is the verdict, and only SIGNOFF PASS is signed off. In the clean-clone
+CI run of d7ff3de, before the model, controller bench and flow were
+added, the verdict was SIGNOFF PASS for `core` and SIGNOFF OPEN for
+`narrowgm`. No `.ci/run` of the final commit had finished when these
+figures were written.
 Every item that fails is listed in `signoff/pending` with its reason and
 best figure. Every part of the specification is built.
 
