@@ -28,14 +28,46 @@ Rb cm_b inn {rsource}
 
 Xdut inp inn clk out vdd 0 strongarm
 
+* seeds the output latch for the idle reads below; every transient's first cycle overwrites it
+.param qseed=0
+.ic v(xdut.q)={qseed} v(xdut.qb)={vdd-qseed}
+
 * one stdcell input as the load
 Xload load out vdd_logic 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(out) v(clk) v(xdut.latch_clk) v(xdut.latch_a) v(xdut.latch_b) i(vdd)
+save v(out) v(clk) v(xdut.latch_clk) v(xdut.latch_a) v(xdut.latch_b) v(xdut.q) v(xdut.qb) i(vdd)
 let failures = 0
 let half = vdd_value / 2
+
+* Idle current with the clock held low, in each state of the output latch, at the common
+* mode 0.1 V below vdd: a 2 ns run from the operating point, where .ic holds the latch (an
+* unheld operating point can settle at its metastable point), read at its end, 8 ns before
+* the first clock edge. In the off state logic_io holds clk low for as long as sense_en is
+* low, so this is the current that stays. Read 25 ns after a falling edge, the supply
+* current still carries the charge flowing into the preamp tail nodes.
+let clk_low_current_ua = 0
+foreach seed 0 1
+  let q_level = $seed * vdd_value
+  alterparam qseed = $&q_level
+  reset
+  tran 0.1n 2n
+  let last = length(time) - 1
+  let idle = -i(vdd)[last] * 1e6
+  let q_split = abs(v(xdut.q)[last] - v(xdut.qb)[last])
+  set idle_text = "$&idle"
+  set split_text = "$&q_split"
+  setplot const
+  destroy all
+  if $split_text < vdd_value / 2
+    echo "error: output latch unresolved in the idle run"
+    let failures = failures + 1
+  end
+  if $idle_text > clk_low_current_ua
+    let clk_low_current_ua = $idle_text
+  end
+end
 
 foreach drop 0.1 0.3
   let level = vdd_value - $drop
@@ -93,15 +125,12 @@ foreach drop 0.1 0.3
   let t_clk = -1
   let t_latch = -1
   let t_out = -1
-  let idd = 1
   meas tran t_clk when v(clk)=$&half rise=2
   meas tran t_latch when v(xdut.latch_clk)=$&half rise=2
   meas tran t_out when v(out)=$&half rise=1 from=105n
-  meas tran idd avg i(vdd) from=185n to=205n
   set clk_text = "$&t_clk"
   set latch_text = "$&t_latch"
   set out_text = "$&t_out"
-  set idd_text = "$&idd"
   setplot const
   destroy all
   if $out_text < 0
@@ -110,7 +139,6 @@ foreach drop 0.1 0.3
   end
   let rise_ns = ($out_text - $clk_text) * 1e9
   let rise_latch_ns = ($out_text - $latch_text) * 1e9
-  let idle_high_ua = -($idd_text) * 1e6
 
   * 0.2 mV short of the trip point, falling output after a high preset
   let underdrive = offset - 0.2m
@@ -120,15 +148,12 @@ foreach drop 0.1 0.3
   let t_clk = -1
   let t_latch = -1
   let t_out = -1
-  let idd = 1
   meas tran t_clk when v(clk)=$&half rise=2
   meas tran t_latch when v(xdut.latch_clk)=$&half rise=2
   meas tran t_out when v(out)=$&half fall=1 from=105n
-  meas tran idd avg i(vdd) from=185n to=205n
   set clk_text = "$&t_clk"
   set latch_text = "$&t_latch"
   set out_text = "$&t_out"
-  set idd_text = "$&idd"
   setplot const
   destroy all
   if $out_text < 0
@@ -137,7 +162,6 @@ foreach drop 0.1 0.3
   end
   let fall_ns = ($out_text - $clk_text) * 1e9
   let fall_latch_ns = ($out_text - $latch_text) * 1e9
-  let idle_low_ua = -($idd_text) * 1e6
 
   let decision_ns = rise_ns
   if fall_ns > rise_ns
@@ -146,10 +170,6 @@ foreach drop 0.1 0.3
   let latch_resolve_ns = rise_latch_ns
   if fall_latch_ns > rise_latch_ns
     let latch_resolve_ns = fall_latch_ns
-  end
-  let clk_low_current_ua = idle_high_ua
-  if idle_low_ua > idle_high_ua
-    let clk_low_current_ua = idle_low_ua
   end
   if failures > 0
     echo "error: $&failures failed checks, no figures"

@@ -33,4 +33,8 @@ v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen clk cmp narrowgm
+
+* The comparator's output latch is bistable and its operating point can fail to converge
+* unseeded; the first clock edge at 1.5 ns overwrites the seeded state.
+.nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vsup}
 ccmp cmp 0 5f

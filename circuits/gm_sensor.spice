@@ -2,36 +2,40 @@
 
 * The step current is mirrored from a local pmos reference whose nmos feed sits at the same drain
 * voltage as the icmp mirror, so icmp against istep does not follow the dac's pmos line.
+* Istep is 1.32 x iref, so the step across 2 x 1.25k is 66 mV: over 50 mV the replicas' threshold
+* mismatch put the sensed gm's sigma near 2.9%. A larger step moves the replica drains further from
+* m1's (44 mV at ff_hot_rhigh against 50 mV). 1.32 = 33/25 keeps both mirrors whole: 33 reference
+* fingers for istep and 66 iref fingers, 50 x istep, for icmp.
 
 * local pmos reference, 2 x iref
 XMNR_1 nr vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 ; one iref diode finger, like every xmni finger
 XMNR_2 nr vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 ; second copy halves the reference mismatch
 XSWR_1 vpl sense_en nsw vss sg13_lv_nmos w=32u l=0.13u ng=8 ; about 10 mV at 2 x iref
 XSWR_2 nsw sense_en nr vss sg13_lv_nmos w=32u l=0.13u ng=8 ; stacked to cut the off leakage at 125 c
-XMPR_1 vpl vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=16 ; 8 um length keeps the copies within 0.3% over their drain swing
-XMPR_2 vpl vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=16 ; same as xmpr_1
+XMPR_1 vpl vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=25 ; 25 fingers an iref at 64 um, the density that sets nr for xmnc; 8 um length keeps the copies within 0.3% over their drain swing
+XMPR_2 vpl vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=25 ; same as xmpr_1
 XPUR vpl sense_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the copies off, no current when on
 
 * istep source
-XMPS gate_b vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=16 ; one xmpr, one iref
+XMPS gate_b vpl vdd vdd sg13_lv_pmos w=84.48u l=8u ng=33 ; 33 xmpr fingers, 1.32 iref
 
 * step resistor, 2 x 1.25k
-XRSB gate_b vbias vss rppd w=2u l=9.5u ; 25 mV at iref
-XRSA vbias gate_a vss rppd w=2u l=9.5u ; same as xrsb
+XRSB gate_b vbias vss rppd w=4u l=19u ; 33 mV at 1.32 iref, four times the area of 2 x 9.5 um halves its mismatch
+XRSA vbias gate_a vss rppd w=4u l=19u ; same as xrsb
 
 * istep sink, cascoded low-voltage mirror of a third copy
-XMPK ktop vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=16 ; one xmpr, drain near gate_b so it matches xmps
-XMKC ktop ktop kd vss sg13_lv_nmos w=64u l=2u ng=16 ; wide and long for a low cascode gate
-XMKD kd kd vss vss sg13_lv_nmos w=64u l=4u ng=16 ; w/l 16 keeps kd near 0.2 V for gate_a at 0.39 V
+XMPK ktop vpl vdd vdd sg13_lv_pmos w=84.48u l=8u ng=33 ; same as xmps, drain near gate_b so it matches xmps
+XMKC ktop ktop kd vss sg13_lv_nmos w=84u l=2u ng=21 ; wide and long for a low cascode gate
+XMKD kd kd vss vss sg13_lv_nmos w=84u l=4u ng=21 ; w/l 21 at 1.32 iref, the density of w/l 16 at one iref, keeps kd near 0.2 V for gate_a at 0.39 V
 XMKP kd sense_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; turns the sink off
-XSWK gate_a sense_en kdrain vss sg13_lv_nmos w=16u l=0.13u ng=4 ; the long sink leaks 0.5 uA at 125 c with its gate at 0
-XMKK kdrain ktop kmid vss sg13_lv_nmos w=64u l=2u ng=16 ; same as xmkc
-XMNK kmid kd vss vss sg13_lv_nmos w=64u l=4u ng=16 ; same as xmkd
+XSWK gate_a sense_en kdrain vss sg13_lv_nmos w=20u l=0.13u ng=5 ; the long sink leaks 0.5 uA at 125 c with its gate at 0
+XMKK kdrain ktop kmid vss sg13_lv_nmos w=84u l=2u ng=21 ; same as xmkc
+XMNK kmid kd vss vss sg13_lv_nmos w=84u l=4u ng=21 ; same as xmkd
 
-* icmp sink, 50 x iref
-XSWC drain_a sense_enb nc1 vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; 1 mA with the cascode still saturated
-XMNC nc1 vdd nc2 vss sg13_lv_nmos w=90u l=0.13u ng=45 ; gate on vdd puts nc2 at the xmnr drain voltage at every corner
-XMNI nc2 vbn vss vss sg13_lv_nmos w=200u l=4u ng=50 ; 50 iref diode fingers
+* icmp sink, 66 x iref, 50 x istep
+XSWC drain_a sense_enb nc1 vdd sg13_lv_pmos w=104u l=0.13u ng=26 ; 1.32 mA with the cascode still saturated
+XMNC nc1 vdd nc2 vss sg13_lv_nmos w=118u l=0.13u ng=59 ; gate on vdd puts nc2 at the xmnr drain voltage at every corner
+XMNI nc2 vbn vss vss sg13_lv_nmos w=264u l=4u ng=66 ; 66 iref diode fingers
 
 * loads, switch on the supply side
 * The switches are part of the load. Their resistance adds to the signal and spreads less over

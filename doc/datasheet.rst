@@ -7,7 +7,7 @@ inductive source degeneration, matched to 50 ohm at the input and tapped
 capacitively into a 50 ohm load. At power-up a SAR controller sets the
 6-bit bias DAC so that the transconductance of the input device, not its
 current, lands on a target set by one ``rppd`` resistor. Two replicas of
-the input device, with gates 50 mV apart, carry a current difference that a
+the input device, with gates 66 mV apart, carry a current difference that a
 StrongARM comparator weighs against a mirrored reference current, so the
 trimmed gain holds within 1.5 dB over process, supply and temperature.
 The sensor and comparator are powered down once the code is held.

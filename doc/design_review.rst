@@ -76,12 +76,15 @@ landing, unless a row names another run.
        from one or two instances err by about 3% in sensed gm.
      - costs mismatch margin
      - M1, MA and MB are each 8 repeated kit instances with no ``m=``.
+       With a 50 mV step the MA against MB threshold draw still left the
+       sensed gm's sigma at 2.87% on the extracted core, so Istep and Icmp
+       grew together by 1.32 (step 66 mV), which keeps the gm target.
      - The ``s21_mismatch`` rows (10 samples). The 30-sample sensor run
-       outside CI (``make sensor-mismatch``) gave a sigma of 3.79% of the
-       mean for the sensed gm on the schematic and 2.87% on the extracted
-       core, where every finger draws its own length, against 2.5%. The MA
-       against MB threshold draw over the 50 mV step is about 2.4% alone.
-       The miss is listed in ``signoff/pending``.
+       outside CI (``make sensor-mismatch``, ``records/sensor_mismatch.txt``)
+       gives a sigma of 2.33% of the mean for the sensed gm on the
+       extracted core, where every finger draws its own length, against
+       2.5%; it was 3.79% on the schematic and 2.87% on the extracted core
+       with the 50 mV step.
    * - DR-7
      - Icmp's drain sits at node A while the iref diode sits far lower, so
        a plain mirror moves Icmp/Istep by 6 to 21%.

@@ -180,22 +180,64 @@ schematic, and 2.87% on the extracted core, against the 2.5% budget. The
 MA against MB threshold draw over the 50 mV step is about 2.4% of gm, the
 length draw between the replicas about 1.3% on the schematic (one draw per
 instance) and much less on the extracted core (one draw per finger), the
-step 0.7% and Icmp against Istep 0.5%. No fix is made yet. About 1.5 times
-the replica area, with Icmp and the rsil loads scaled to keep the target
-and the headroom, would meet the budget. The trimmed S21 of the 10-sample
-run stays within the spread rows, and the miss is listed in
-``signoff/pending``.
+step 0.7% and Icmp against Istep 0.5%.
+
+The gm target is Icmp / (2 Istep Rstep) = 25 / Rstep with Icmp = 50 Istep,
+so Istep and Icmp can grow together without moving it, and the threshold
+draw then counts against a larger step. Three attempts, each run as
+``signoff sim records/crossings.toml sensor_transfer --corner tt --samples 30``
+on the extracted core, with ``signoff sim signoff/narrowgm.toml
+sensor_transfer --corner ff_hot_rhigh`` for the drain offset:
+
+1. Istep 1.5 x iref, Icmp 75 x iref (75 mV step): sigma 2.10%, but the
+   replica drains sat 48.97 mV from M1's at ff_hot_rhigh against the
+   50 mV of row ``sensor_drain_offset``, and the headroom at code 63 fell
+   to 0.059 V. The larger current difference moves the replica cascodes'
+   sources apart. Not kept.
+2. Istep 1.32 x iref (33 reference fingers against 25 a unit), Icmp
+   66 x iref, the step resistors drawn at four times their area: sigma
+   2.22% and drain offset 43.9 mV at ff_hot_rhigh, but Icmp / Istep fell
+   to 49.66 there (row 49.5 to 50.5), because 25 fingers a unit at the old
+   finger width ran the PMOS reference at a lower density and moved the
+   drain voltage of the Icmp mirror's feed. Not kept.
+3. As 2, with the reference at its old density (25 fingers of 2.56 um a
+   unit): sigma 2.33%, drain offset 44.0 mV and Icmp / Istep 49.99 at
+   ff_hot_rhigh. Kept. The planted Icmp fault is now one finger short of
+   66.
 
 Off current over its budget at 1.32 V
 -------------------------------------
 
 At the crossing ff_hot_rhigh_hv (ff, 1.32 V, 125 C, high passives) the
 sensor and comparator drew 1.061 uA with the sensor off, against 1 uA, and
-1.052 uA at ff_hot_rlow_hv (``make crossings``). It is subthreshold and
-junction leakage of the sensor's PMOS switches and mirrors and of the
-comparator with its clock low, the same cause as the 1.002 uA at the
-locked ff_hot_rhigh. No fix is made yet, and the goal is listed in
-``signoff/pending``.
+1.052 uA at ff_hot_rlow_hv (``make crossings``), and 1.0017 uA at the
+locked ff_hot_rhigh. The comparator's share (0.293 uA at ff_hot_rhigh) was
+the mean supply current 25 to 45 ns after a falling clock edge, while the
+preamp tail nodes, left floating by their tail switches, still charged
+through the input pairs in weak inversion. With the sensor off, logic_io
+holds the clock low for as long as sense_en is low, so that charge is not
+an off current. The operating point with the clock low, each latch state
+held by .ic, gave 0.141 and 0.124 uA at ff_hot_rhigh (a standalone deck
+of the comparator on the ff_hot_rhigh models), of which the latch tail and its precharge path carry 33 nA, the
+two preamp tails 30 nA and the output gates most of the rest.
+``strongarm_offset`` now reads the current at the end of a 2 ns run from
+that operating point, in both latch states, and ``signoff sim`` gave
+0.141 uA at ff_hot_rhigh. With the larger step of the sensor (above),
+``make crossings`` gives a total of 0.864 uA at ff_hot_rhigh and 0.923 uA
+at most over the crossings, at ff_hot_rhigh_hv and ff_hot_rlow_hv.
+
+Fault run stopped on an unconverged operating point
+---------------------------------------------------
+
+In the CI run of the planted fault ``rl_half_length``, ``sparam`` at
+ss_cold_rlow stopped: the operating point of its first SAR trial failed
+through gmin and source stepping ("trouble with node vdd"), and the bench
+failed, so signoff counted the fault as not caught. RL does not move the
+DC solution (Ld shorts it); the comparator's output latch is bistable and
+its operating point converged or not by chance. ``tb_fixed_code.sp`` now
+seeds the latch with .nodeset, which the first clock edge overwrites, and
+the patched copy read 11.76 dB at ss_cold_rlow and the unpatched 14.27 dB
+with the same code, 33 (``signoff sim ... sparam --corner ss_cold_rlow``).
 
 Model gm law off by 10% at low current
 --------------------------------------
@@ -228,3 +270,33 @@ leaves its integrated-noise plot current and ``write`` saved only that
 one. The deck now selects the previous plot, the densities, before
 writing. The noise figure at 1.5 GHz read the same as with the single
 point (1.848 dB at tt).
+
+Calibration run over its CPU budget
+-----------------------------------
+
+With the extracted core a calibration run took 640 to 877 CPU s in two CI
+runs against the plan's 240 s: 416 to 602 s for the power-up transient
+and the rest for the 64-code sweep. The extracted core has one device a
+finger, 598 in all, and device evaluation took 92% of the time. Three
+attempts, each timed on the power-up deck of ``signoff sim ...
+calibration --corner tt`` (512 s, 34988 time points, 8397 rejected):
+
+1. Leaner trials and power-up (trials clocked from 1 ns and read at
+   21.5 ns, the sweep altering the code sources in place, the reset
+   released at the end of the supply ramp, steps of up to 5 ns): about a
+   fifth less. Kept.
+2. Trapezoidal integration: 13251 time points, but the run stopped at
+   4.4 us on "timestep too small". A larger first step, a larger largest
+   step, ``trtol=20`` and ``itl4=40`` each left the 34988 time points
+   unchanged, because ngspice sets trtol to 1 whenever the circuit holds
+   an XSPICE device, here the controller's d_cosim and bridges. Not kept.
+3. ``set xtrtol=7``, the factor of every bench without an XSPICE device,
+   up to the last idle period: 18705 time points and 318 s for the whole
+   run at 7, with the same code, cycle count, idle currents and power.
+   The 1.5 GHz tone then read 13.86 dB in place of 14.06 dB, with steps of
+   22 ps in place of 11 ps, so the run now stops 100 ns before the tone
+   and resumes at trtol 1; the tone gain read 14.056 dB again. Kept.
+
+The sweep's 64 trials (297 s at tt) already run at trtol 7. The
+calibration run still misses the plan's 240 s, and the miss is listed in
+``signoff/pending`` with the CI figures.

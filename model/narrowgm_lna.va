@@ -59,8 +59,8 @@ module narrowgm_lna(rfin, rfout, vdd, vss, iref, code0, code1, code2, code3, cod
     // sensor: replicas W1/2.5 with gates a step apart, icmp against istep
     parameter real replica_ratio = 2.5 from (0:inf);
     parameter real rstep = 2.5e3 from (0:inf);
-    parameter real istep_ratio = 1.0 from (0:inf);
-    parameter real icmp_ratio = 50.0 from (0:inf);
+    parameter real istep_ratio = 1.32 from (0:inf);
+    parameter real icmp_ratio = 66.0 from (0:inf);
     parameter real r_sense = 43.0 from (0:inf);
     parameter real rppd_tc = 170e-6;
     parameter real sense_tc = 1.0e-3;

@@ -4,6 +4,8 @@ RECORDS := records/crossings.toml
 LOCKED_CORNERS := tt ss_hot_rlow ss_cold_rlow ff_cold_rhigh ff_hot_rhigh
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(\(ss\|ff\)_.*_[hl]v\)"$$/\1/p' $(RECORDS))
 CROSSING_BENCHES := sparam sensor_transfer dac_dnl strongarm_offset
+# a record is made again when a circuit, a bench or its measurement code changes
+RECORD_INPUTS := $(RECORDS) signoff/narrowgm.toml $(wildcard circuits/*.spice layout/*.py benches/*.py benches/*.sp measure/*.py)
 
 .PHONY: crossings sensor-mismatch retrim-pairings
 crossings: records/crossings.md
@@ -11,7 +13,7 @@ sensor-mismatch: records/sensor_mismatch.txt
 retrim-pairings: $(LOCKED_CORNERS:%=build/retrim_pairings/%.txt)
 
 # one signoff process and one ngspice run at a time per corner
-build/crossings/%.txt: $(RECORDS) | requirements
+build/crossings/%.txt: $(RECORD_INPUTS) | requirements
 	mkdir -p build/crossings
 	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
 		--out build/crossings/$* > $@.part 2>&1 || true
@@ -22,12 +24,12 @@ records/crossings.md: $(LOCKED_CORNERS:%=build/crossings/%.txt) $(CROSSING_CORNE
 	mv $@.part $@
 
 # the record is kept when a row misses, and make still reports the miss
-records/sensor_mismatch.txt: $(RECORDS) | requirements
+records/sensor_mismatch.txt: $(RECORD_INPUTS) | requirements
 	signoff sim $(RECORDS) sensor_transfer --corner tt --samples 30 -j 3 \
 		--out build/sensor_mismatch > $@.part 2>&1; \
 	status=$$?; mv $@.part $@; exit $$status
 
-build/retrim_pairings/%.txt: $(RECORDS) | requirements
+build/retrim_pairings/%.txt: $(RECORD_INPUTS) | requirements
 	mkdir -p build/retrim_pairings
 	signoff sim $(RECORDS) retrim_pairings --corner $* --samples 0 -j 1 \
 		--out build/retrim_pairings/$* > $@.part 2>&1
@@ -37,7 +39,7 @@ build/retrim_pairings/%.txt: $(RECORDS) | requirements
 .PHONY: model-sweep
 model-sweep: records/model_sweep.md
 
-build/model_sweep/%.txt: signoff/narrowgm.toml | requirements model layout
+build/model_sweep/%.txt: signoff/narrowgm.toml $(RECORD_INPUTS) | requirements model layout
 	mkdir -p build/model_sweep
 	signoff sim signoff/narrowgm.toml model --corner $* --samples 0 -j 1 \
 		--out build/model_sweep/$* > $@.part 2>&1

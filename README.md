@@ -6,7 +6,7 @@ receiver in IHP SG13G2. It is a cascode common-source stage of
 input and tapped capacitively into a 50 ohm load. At power-up a SAR loop sets
 the bias DAC so that the transconductance of the input device, not its
 current, lands on a target that rests on one `rppd` resistor. Two scaled
-replicas of the input device, with gates 50 mV apart, carry a current
+replicas of the input device, with gates 66 mV apart, carry a current
 difference that a StrongARM comparator weighs against a mirrored reference
 current. Once the code is held, the sensor and comparator are powered down.
 
@@ -24,8 +24,8 @@ current. Once the code is held, the sensor and comparator are powered down.
                      │
  iref ─ bias_ref ─ dac6: (8 + code) x iref/4 ─ Mb diode ─ vbias (decoupled)
                      │
-      Rstep centre tap: gate_a = vbias - 25 mV ─ MA + cascode ─ rsil RA, Icmp ─ node A
-                        gate_b = vbias + 25 mV ─ MB + cascode ─ rsil RB ──────── node B
+      Rstep centre tap: gate_a = vbias - 33 mV ─ MA + cascode ─ rsil RA, Icmp ─ node A
+                        gate_b = vbias + 33 mV ─ MB + cascode ─ rsil RB ──────── node B
       strongarm: node A against node B while clk is high ─ cmp
 
  clk, rst_n ─ sar_ctrl (d_cosim) ─ logic_io ─ code[5:0], sense_en ; done
@@ -278,37 +278,37 @@ strongarm_offset --corner CORNER --samples 0` with the extracted core.
 
 | Figure | Over the 14 crossings | Where |
 |---|---|---|
-| trimmed code | 9 to 43 | ff_cold_rhigh_hv, ss_hot_rlow_lv |
-| S21 at 1.5 GHz, trimmed | 13.75 to 14.34 dB | ff_cold_rhigh_lv, ss_hot_rlow_hv |
+| trimmed code | 9 to 44 | ff_cold_rhigh_hv, ss_hot_rlow_lv |
+| S21 at 1.5 GHz, trimmed | 13.75 to 14.41 dB | ff_cold_rhigh_lv, ss_hot_rlow_hv |
 | NF at 1.5 GHz | 1.47 to 2.35 dB | ff_cold_rlow_lv, ss_hot_rhigh_hv |
 | S11 at 1.5 GHz | -32.7 to -20.2 dB | ss_cold_rhigh_lv, ss_hot_rlow_hv |
 | Rollet K, least | 4.3 | ff_hot_rhigh_hv |
-| replica and cascode VDS - Vdsat at code 63, least | 0.115 V | ff_hot_rlow_lv |
-| sensor signal, least | 0.53 mV per LSB | ss_cold_rlow_hv |
-| Icmp / Istep | 49.67 to 50.12 | ff_cold_rlow_hv, ss_hot_rhigh_lv |
+| replica and cascode VDS - Vdsat at code 63, least | 0.101 V | ff_hot_rlow_lv |
+| sensor signal, least | 0.69 mV per LSB | ss_cold_rlow_hv |
+| Icmp / Istep | 49.65 to 50.09 | ff_cold_rlow_hv, ss_cold_rhigh_lv |
+| replica drain against the M1 drain, most | 44.4 mV | ff_hot_rhigh_hv |
 | DAC DNL, most | 0.004 LSB | ss_hot_rlow_lv |
-| sensor and comparator current, off, most | 1.061 uA, not met | ff_hot_rhigh_hv |
+| sensor and comparator current, off, most | 0.923 uA | ff_hot_rhigh_hv, ff_hot_rlow_hv |
 
 Every row of `signoff/narrowgm.toml` that these benches feed is met at
-every crossing, and every code stays at least 4 codes from either end of
-the DAC. The one budget missed is the off current of the sensor and
-comparator at 125 C and 1.32 V with ff transistors (1.061 uA at
-ff_hot_rhigh_hv, 1.052 uA at ff_hot_rlow_hv), which is leakage, as at
-the locked ff_hot_rhigh (1.002 uA). The same crossings on the schematic,
-before the core was drawn, gave S21 from 14.12 to 14.55 dB and the same
-codes.
+every crossing, and every code stays at least 9 codes from either end of
+the DAC. The off current of the sensor and comparator is leakage, largest
+at 125 C and 1.32 V with ff transistors; the comparator's share is read
+with its clock held low, as logic_io holds it while sense_en is low
+(`doc/failures.rst`). The same crossings on the schematic, before the core
+was drawn, gave S21 from 14.12 to 14.55 dB.
 
 A 30-sample mismatch run of the sensor at tt (`make sensor-mismatch`,
-`records/sensor_mismatch.txt`) gave a sigma of 2.87% of the mean for M1's
+`records/sensor_mismatch.txt`) gives a sigma of 2.33% of the mean for M1's
 gm at the code that the sensor picks on the extracted core, against the
-2.5% budget, with the code from 18 to 26. The same run on the schematic
-gave 3.79%, because there each of the eight MA and MB instances draws one
-channel length, where the extraction gives every finger its own. The MA
-against MB threshold draw over the 50 mV step accounts for about 2.4% of
-the remainder, so the budget needs about 1.5 times the replica area. It
-is listed in `signoff/pending`. Through S21's dependence on gm (about
-gm^0.65) this sigma is about 0.16 dB, inside the 0.3 dB mismatch budget,
-and the trimmed S21 of the 10-sample run stays within the spread rows.
+2.5% budget, with the code from 19 to 26. With the earlier 50 mV step the
+same run gave 2.87% (3.79% on the schematic, where each of the eight MA
+and MB instances draws one channel length and the extraction gives every
+finger its own); the MA against MB threshold draw over the step was about
+2.4% of it. The step is now 66 mV, with Istep and Icmp grown together so
+that the gm target stays put (`doc/failures.rst` lists the three
+attempts). Through S21's dependence on gm (about gm^0.65) this sigma is
+about 0.13 dB, inside the 0.3 dB mismatch budget.
 
 ## CPU time
 
@@ -472,6 +472,10 @@ temperature (row `retrim_recovered`).
 - Istep is mirrored from a local PMOS reference fed by two copies of the
   iref diode, and the Icmp cascode gate is tied to vdd, so Icmp / Istep does
   not follow the DAC's PMOS line.
+- Istep is 1.32 x iref and Icmp 66 x iref, so the step across Rstep is
+  66 mV in place of 50 mV while Icmp / Istep stays 50 and the gm target
+  (25 / Rstep) stays put. Over 50 mV the MA against MB threshold draw left
+  the sensed gm's sigma at 2.87% against 2.5%.
 - The comparator has two resistor-loaded preamps ahead of the StrongARM
   latch, whose clock is delayed by about 10 ns. A latch alone missed the
   offset budget about fivefold with the inputs near vdd.
