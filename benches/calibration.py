@@ -33,19 +33,11 @@ def calibration_deck(here):
               "trelease": f"{RELEASE_S:g}", "vtone": f"{TONE_V:g}", "ftone": f"{TONE_HZ:g}",
               "ttone": f"{TONE_S:g}"}
     model = f'.model sar_ctrl d_cosim simulation="{COSIM}" delay=500p'
-    # With any XSPICE 'A' device in the circuit ngspice lowers the truncation-error factor trtol from 7
-    # to 1, which took 34988 time points at tt where 7, the factor of every other bench here and of the
-    # sweep below, took 18705 with the same code, cycles and power. xtrtol keeps 7 up to the last
-    # idle period. The tone needs 1: with 7 its steps grew from 11 to 22 ps and the tone gain read
-    # 13.86 dB in place of 14.06 dB at tt, so the run stops there and resumes with the default.
+    # ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices, and the power-up keeps 1:
+    # at 7 two of ten mismatch samples at tt stopped on a time step too small (doc/failures.rst).
     control = [
-        "set xtrtol=7",
         "save v(clk) v(done) v(vdd) i(vsupply) v(rfout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(sense_en)",
-        f"stop when time > {IDLE_WINDOWS[1][0]:g}",
         f"tran 0.1n {STOP_S:g} 0 5n",
-        "unset xtrtol",
-        "delete all",
-        "resume",
         f"write {here.folder}/calibration.raw",
     ]
     return common.deck(here, "calibration", "tb_calibration.sp", params, control, extra=[model])

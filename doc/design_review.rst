@@ -70,7 +70,7 @@ landing, unless a row names another run.
        thirds of the drain conductance.
      - ``sparam`` at every corner, and at the 14 crossings outside CI
        (``make crossings``, ``records/crossings.md``), where the trimmed S21
-       stays within 14.12 to 14.55 dB on the schematic.
+       stays within 13.75 to 14.41 dB with the extracted core.
    * - DR-6
      - The kit draws channel length once per instance, so replicas built
        from one or two instances err by about 3% in sensed gm.
@@ -111,7 +111,7 @@ landing, unless a row names another run.
        capacitance from 20 uA and disturb vbias.
      - minor
      - The Icmp sink and the rsil loads are switched in their drain paths,
-       so the 200 um Icmp mirror gate is never recharged. The local step
+       so the 264 um Icmp mirror gate is never recharged. The local step
        reference and the Istep sink are switched at small gate lines
        (``XPUR`` holds vpl at vdd, ``XMKP`` holds kd at vss) and by drain
        switches (``XSWR``, ``XSWK``).

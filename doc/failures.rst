@@ -278,8 +278,9 @@ With the extracted core a calibration run took 640 to 877 CPU s in two CI
 runs against the plan's 240 s: 416 to 602 s for the power-up transient
 and the rest for the 64-code sweep. The extracted core has one device a
 finger, 598 in all, and device evaluation took 92% of the time. Three
-attempts, each timed on the power-up deck of ``signoff sim ...
-calibration --corner tt`` (512 s, 34988 time points, 8397 rejected):
+attempts, the second and third timed on the power-up deck of ``signoff
+sim ... calibration --corner tt`` (512 s, 34988 time points, 8397
+rejected):
 
 1. Leaner trials and power-up (trials clocked from 1 ns and read at
    21.5 ns, the sweep altering the code sources in place, the reset
@@ -294,9 +295,13 @@ calibration --corner tt`` (512 s, 34988 time points, 8397 rejected):
    up to the last idle period: 18705 time points and 318 s for the whole
    run at 7, with the same code, cycle count, idle currents and power.
    The 1.5 GHz tone then read 13.86 dB in place of 14.06 dB, with steps of
-   22 ps in place of 11 ps, so the run now stops 100 ns before the tone
-   and resumes at trtol 1; the tone gain read 14.056 dB again. Kept.
+   22 ps in place of 11 ps, so the run stopped 100 ns before the tone and
+   resumed at trtol 1, which gave 14.056 dB again. In the CI run of that
+   change the power-up took 323 to 382 s at the five corners, but two of
+   the ten mismatch samples at tt stopped on "timestep too small" (at 4.0
+   and 4.5 us, near a latch edge), so ``cal_cycles_mismatch`` had no value
+   for them. Not kept; the power-up runs at trtol 1 again.
 
-The sweep's 64 trials (297 s at tt) already run at trtol 7. The
+The sweep's 64 trials (about 300 s at tt) already run at trtol 7. The
 calibration run still misses the plan's 240 s, and the miss is listed in
-``signoff/pending`` with the CI figures.
+``signoff/pending`` with its best figure.
