@@ -150,9 +150,9 @@ cmp is low. It then drops sense_en and raises done.
 
 The bias settles through Rbias and Cdc after done. The calibration bench
 starts its 1.5 GHz tone 1 us after done, when the supply current of two
-successive clock periods differs by less than 0.5%. A search that ends on
-code 0 or 63 shows that the target lies outside the DAC range; every
-corner trims to code 9 to 43.
+successive clock periods differs by less than 0.5% (at most 0.40%, at
+ss_hot_rlow). A search that ends on code 0 or 63 shows that the target
+lies outside the DAC range; every corner trims to code 9 to 44.
 
 Re-trim
 -------
@@ -166,13 +166,14 @@ this rule.
 Characteristics
 ---------------
 
-Unless a row says otherwise, the transistor figures are from ``signoff
-run signoff/narrowgm.toml`` in the clean-clone CI run of commit d7ff3de,
-whose circuits and core are those of this release, on the **extracted
-core**: lna_core is Magic's capacitance extraction of the drawn
-core, one device a finger, and every other block is its schematic with
-estimated wire loads. Each corner is trimmed by the SAR search through the
-transistor comparator.
+Unless a row says otherwise, the figures are from ``signoff run
+signoff/narrowgm.toml`` in the clean-clone CI run of commit 48b4706,
+whose circuits, benches and core are those of this release, on the
+**extracted core**: lna_core is Magic's capacitance
+extraction of the drawn core, one device a finger, and every other block
+is its schematic with estimated wire loads. Each corner is trimmed by the
+SAR search through the transistor comparator. The model rows are from the
+Verilog-A model, fitted at each corner in the same run.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -224,17 +225,17 @@ transistor comparator.
      - ff_cold_rhigh
      - ff_hot_rhigh
    * - trimmed code
-     - 20
-     - 43
+     - 21
+     - 44
      - 33
      - 9
-     - 16
+     - 17
    * - S21 at 1.5 GHz (dB), at least 12
-     - 14.10
-     - 14.55
+     - 14.22
+     - 14.61
      - 14.27
      - 13.58
-     - 13.83
+     - 13.96
    * - S21 with the code fixed at 20 (dB)
      - 14.10
      - 12.46
@@ -242,23 +243,23 @@ transistor comparator.
      - 15.25
      - 14.32
    * - NF at 1.5 GHz, 290 K source (dB), at most 4.0
-     - 1.85
+     - 1.84
      - 2.27
      - 1.47
      - 1.53
-     - 2.32
+     - 2.31
    * - S11 at 1.5 GHz (dB), at most -7
-     - -28.1
-     - -22.2
+     - -27.7
+     - -22.0
      - -23.9
      - -36.0
-     - -34.1
+     - -33.5
    * - least Rollet K, 0.1 to 10 GHz, above 1
-     - 5.68
-     - 5.52
+     - 5.64
+     - 5.51
      - 7.63
      - 6.03
-     - 4.55
+     - 4.52
    * - calibration cycles, at most 80
      - 59
      - 59
@@ -272,20 +273,28 @@ transistor comparator.
      - 0
      - 0
    * - tone gain after calibration (dB)
-     - 14.06
-     - 14.49
-     - 14.24
+     - 14.17
+     - 14.55
+     - 14.23
      - 13.54
-     - 13.76
+     - 13.89
+   * - sensor and comparator current, sense_en low (uA)
+     - 0.003
+     - 0.129
+     - 0.0001
+     - 0.002
+     - 0.864
 
-Power after calibration is 5.11 mW at tt (at most 10 mW). Over the 10
+Power after calibration is 5.24 mW at tt (at most 10 mW). Over the 10
 mismatch samples at tt, the trimmed S21 lies from 14.01 to 14.43 dB with
 codes 18 to 23, every SAR code equals its sweep's code, and the search
-takes 59 cycles. With the thresholds of M1 and the replicas raised 60 mV
-at tt, the re-trimmed S21 moves by 0.08 dB, against 3.61 dB lost on the
-fixed code (stretch row, at most 1 dB).
+takes 59 cycles. With the thresholds of M1 and the
+replicas raised 60 mV at tt, the re-trimmed S21 moves by 0.05 dB, against
+3.54 dB lost on the fixed code (stretch row, at most 1 dB). Over 30
+mismatch samples at tt (``make sensor-mismatch``, outside CI) the sensed
+gm's sigma is 2.33% of its mean, against the 2.5% budget.
 
-.. list-table:: Model (``model`` bench, ``signoff sim`` at each corner)
+.. list-table:: Model (``model`` bench, same run)
    :header-rows: 1
 
    * - Figure
@@ -295,25 +304,25 @@ fixed code (stretch row, at most 1 dB).
      - ff_cold_rhigh
      - ff_hot_rhigh
    * - S21 error, model against transistors (dB), at most 0.5
-     - 0.15
+     - 0.16
      - 0.03
      - 0.10
      - 0.07
-     - 0.07
+     - 0.09
    * - NF, model / transistors (dB)
-     - 1.71 / 1.85
+     - 1.70 / 1.84
      - 2.13 / 2.27
      - 1.37 / 1.47
      - 1.41 / 1.53
-     - 2.16 / 2.32
+     - 2.15 / 2.31
    * - IIP3 from the model (dBm), stretch, at least -10
-     - 0.56
-     - 10.45
-     - 8.47
+     - 0.83
+     - 9.67
+     - 8.48
      - -2.53
-     - 2.37
+     - 2.60
 
-.. list-table:: Controller (``logic`` and ``flow`` benches, ``signoff sim``)
+.. list-table:: Controller (``logic`` and ``flow`` benches, same run)
    :header-rows: 1
 
    * - Figure
@@ -333,7 +342,7 @@ Curves
 The curves are drawn by ``doc/curves.py`` from the output folder of the
 same CI run (the Touchstone and noise files that the ``sparam`` bench
 writes at each corner, extracted core) and from the model record
-``records/model_sweep.txt``.
+``records/model_sweep.md``.
 
 .. figure:: sparam_corners.png
 
@@ -369,10 +378,8 @@ centroids coincide with M1's.
 Verification status
 -------------------
 
-``signoff run signoff/core.toml`` gave SIGNOFF PASS and ``signoff run
-signoff/narrowgm.toml`` SIGNOFF OPEN in the CI run named above, which
-preceded the model, controller bench and flow. Only SIGNOFF PASS is
-signed off. ``signoff/pending`` lists what is still missed, with its best
-figure: the sensor and comparator off current (1.0017 uA against 1 uA at
-ff_hot_rhigh), the sensed gm sigma over 30 mismatch samples (2.87%
-against 2.5%) and the CPU time of a calibration run.
+``signoff run signoff/core.toml`` and ``signoff run signoff/narrowgm.toml``
+both gave SIGNOFF PASS in the CI run named above, and only SIGNOFF PASS is
+signed off. ``signoff/pending`` lists one project budget still missed, the
+CPU time of a calibration run (718 to 855 s in that run against the plan's
+240 s), with its three attempts in ``doc/failures.rst``.

@@ -203,11 +203,14 @@ below. Figures are from the extracted core unless the row says otherwise.
        instead of re-reading the netlist for every code. The power-up
        releases reset at the end of the supply ramp and steps at up to
        5 ns, which left the tone gain unchanged. No row, corner or sample
-       was dropped. The calibration run on the extracted core still takes
-       640 to 877 s in the last two CI runs against the plan's 240 s,
-       because the search takes about 600 time steps a cycle on 598 finger
-       devices. That miss is listed in ``signoff/pending``, and CI took 37
-       to 42 minutes on 8 cores.
+       was dropped. A power-up at trtol 7 in place of the 1 that ngspice
+       sets for XSPICE devices stopped two mismatch samples and was not
+       kept. The calibration run on the extracted core still takes 718 to
+       855 s in the CI run of 48b4706 against the plan's 240 s, because
+       the search takes about 600 time steps a cycle on 598 finger
+       devices. That miss is listed in ``signoff/pending`` with three
+       attempts in ``doc/failures.rst``, and CI took 43 minutes on 8
+       cores.
      - CPU time of every bench and CI's wall time in the README.
    * - AB-4
      - A core row of gm(M1) against the replicas' gm cannot fail, because a
@@ -232,10 +235,11 @@ below. Figures are from the extracted core unless the row says otherwise.
        gate-drain capacitance from admittances of the extracted
        ``lna_core`` at four codes.
      - Row ``model_agreement`` on the ``model`` bench at every corner
-       (S21 error 0.03 to 0.15 dB in ``signoff sim`` runs of each corner). The circuit
-       fault ``rl_half_length`` moves the model's S21 with the
+       (S21 error 0.03 to 0.16 dB in the CI run of the release). The
+       circuit fault ``rl_half_length`` moves the model's S21 with the
        transistors' (11.83 against 11.67 dB at tt, ``signoff sim`` of the
-       patched copy).
+       patched copy with the 50 mV sensor step), and CI catches it on row
+       ``s21`` (11.30 dB at ff_cold_rhigh).
    * - AB-6
      - The supply current still moved in the last 200 ns before the tone
        (4.19 to 4.25 mA at tt, 5.47 to 5.63 mA at ss_hot_rlow), so

@@ -237,7 +237,9 @@ DC solution (Ld shorts it); the comparator's output latch is bistable and
 its operating point converged or not by chance. ``tb_fixed_code.sp`` now
 seeds the latch with .nodeset, which the first clock edge overwrites, and
 the patched copy read 11.76 dB at ss_cold_rlow and the unpatched 14.27 dB
-with the same code, 33 (``signoff sim ... sparam --corner ss_cold_rlow``).
+with the same code, 33 (``signoff sim ... sparam --corner ss_cold_rlow``). In
+the CI run of 48b4706 signoff caught the fault on row ``s21`` at four
+corners (11.30 dB at ff_cold_rhigh).
 
 Model gm law off by 10% at low current
 --------------------------------------

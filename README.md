@@ -48,49 +48,50 @@ current. Once the code is held, the sensor and comparator are powered down.
 ## Results
 
 The figures below were made by `signoff run signoff/narrowgm.toml` in the
-final `.ci/run` on a clean clone on 2026-12-24. In every run lna_core is
-the netlist that Magic extracted from the drawn core (capacitance only,
-one device a finger), and the other blocks are schematics with estimated
-wire loads. signoff labels these rows "met on the schematic" because of
-those other blocks. The corners are the locked ones (tt, ss_hot_rlow,
-ss_cold_rlow, ff_cold_rhigh, ff_hot_rhigh), and the mismatch run is 10
-fixed-seed samples at tt.
+`.ci/run` of commit 48b4706 on a clean clone on 2026-12-24, whose circuits,
+benches and core are those of this release.
+In every run lna_core is the netlist that Magic extracted from the drawn
+core (capacitance only, one device a finger), and the other blocks are
+schematics with estimated wire loads. signoff labels these rows "met on
+the schematic" because of those other blocks. The corners are the locked
+ones (tt, ss_hot_rlow, ss_cold_rlow, ff_cold_rhigh, ff_hot_rhigh), and the
+mismatch run is 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Mismatch run |
 |---|---|---|---|---|
-| S21 at 1.5 GHz, trimmed | at least 12 dB | 14.10 dB | 13.58 dB (ff_cold_rhigh) | 14.01 to 14.43 dB |
-| S21 below typical, corners and mismatch | at most 1.5 dB | | 0.52 dB | |
-| S21 above typical, corners and mismatch | at most 1.5 dB | | 0.45 dB | |
-| S21 spread with the code fixed at 20 (uncalibrated) | printed | | 1.65 dB (ss_hot_rlow at 12.46 dB, ff_cold_rhigh at 15.25 dB) | 13.97 to 14.35 dB |
-| NF at 1.5 GHz, 290 K source | at most 4.0 dB | 1.85 dB | 2.32 dB (ff_hot_rhigh) | |
-| S11 at 1.5 GHz | at most -7 dB | -28.1 dB | -22.2 dB (ss_hot_rlow) | |
-| S11 minimum (project row at tt) | 1.45 to 1.55 GHz | 1.512 GHz | 1.507 to 1.516 GHz over the corners | |
-| Rollet K, 0.1 to 10 GHz | above 1 | 5.7 | 4.5 (ff_hot_rhigh) | |
+| S21 at 1.5 GHz, trimmed | at least 12 dB | 14.22 dB | 13.58 dB (ff_cold_rhigh) | 14.01 to 14.43 dB |
+| S21 below typical, corners and mismatch | at most 1.5 dB | | 0.64 dB | |
+| S21 above typical, corners and mismatch | at most 1.5 dB | | 0.39 dB | |
+| S21 spread with the code fixed at 20 (uncalibrated) | printed | | 1.77 dB (ss_hot_rlow at 12.46 dB, ff_cold_rhigh at 15.25 dB) | 13.97 to 14.35 dB |
+| NF at 1.5 GHz, 290 K source | at most 4.0 dB | 1.84 dB | 2.31 dB (ff_hot_rhigh) | |
+| S11 at 1.5 GHz | at most -7 dB | -27.7 dB | -22.0 dB (ss_hot_rlow) | |
+| S11 minimum (project row at tt) | 1.45 to 1.55 GHz | 1.511 GHz | 1.506 to 1.516 GHz over the corners | |
+| Rollet K, 0.1 to 10 GHz | above 1 | 5.6 | 4.5 (ff_hot_rhigh) | |
 | calibration cycles, reset release to done | at most 80 | 59 | 59 | 59 |
 | code against the exhaustive sweep | at most 1 LSB | 0 | 0 | 0 |
-| 1.5 GHz tone gain after calibration | at least 12 dB | 14.06 dB | 13.54 dB (ff_cold_rhigh) | |
-| power after calibration | at most 10 mW | 5.11 mW | | |
-| S21 change after a 60 mV threshold shift, re-trimmed (stretch) | at most 1 dB | 0.08 dB (3.61 dB lost on the fixed code) | | |
-| S21, model against transistors at the trimmed code (model) | at most 0.5 dB | 0.15 dB | 0.15 dB (tt); 0.03 to 0.10 dB elsewhere | |
-| IIP3 from the model (stretch) | at least -10 dBm | 0.56 dBm | -2.53 dBm (ff_cold_rhigh) | |
+| 1.5 GHz tone gain after calibration | at least 12 dB | 14.17 dB | 13.54 dB (ff_cold_rhigh) | |
+| power after calibration | at most 10 mW | 5.24 mW | | |
+| S21 change after a 60 mV threshold shift, re-trimmed (stretch) | at most 1 dB | 0.05 dB (3.54 dB lost on the fixed code) | | |
+| S21, model against transistors at the trimmed code (model) | at most 0.5 dB | 0.16 dB | 0.16 dB (tt); 0.03 to 0.10 dB elsewhere | |
+| IIP3 from the model (stretch) | at least -10 dBm | 0.83 dBm | -2.53 dBm (ff_cold_rhigh) | |
 | controller bench around the model, failed checks | 0 | 0 | | |
 | unknown controller outputs in the Icarus reset test | 0 | 0 | | |
 | route violations of sar_ctrl | 0 | 0 | | |
 | worst setup or hold slack of sar_ctrl, 5% derate, slow / fast Liberty | at least 0 ns | | 0.53 ns / 0.19 ns (hold) | |
 
-The last six rows are not from that run. The model rows come from the
-Verilog-A model, fitted at each corner by the `model` bench (below), and
-the controller and flow rows from the `logic` and `flow` benches, all in
-`signoff sim` runs of the final commit, one bench at one corner at a
-time. The circuits and the core are those of the CI run.
+The model rows come from the Verilog-A model, fitted at each corner by the
+`model` bench (below), and the controller and flow rows from the `logic`
+and `flow` benches, all in the same run.
 
-The trimmed code is 20 at tt, 43 at ss_hot_rlow, 33 at ss_cold_rlow, 9 at
-ff_cold_rhigh and 16 at ff_hot_rhigh, and 18 to 23 over the mismatch
-samples, so every corner is at least 4 codes from either end of the DAC.
+The trimmed code is 21 at tt, 44 at ss_hot_rlow, 33 at ss_cold_rlow, 9 at
+ff_cold_rhigh and 17 at ff_hot_rhigh, and 18 to 23 over the mismatch
+samples, so every corner is at least 9 codes from either end of the DAC.
 The drift case trims to code 52. The SAR code equals the exhaustive
 sweep's code at every corner and sample. The supply current of the two
-clock periods before the tone differs by at most 0.19% (ff_hot_rhigh),
-against the bench's 0.5% limit.
+clock periods before the tone differs by at most 0.40% (ss_hot_rlow, and
+0.38% at ff_hot_rhigh), against the bench's 0.5% limit: the larger Icmp
+sink kicks the iref line harder as the sensor powers down (0.19% at most
+with the 50 mV step).
 
 ### Block benches
 
@@ -100,34 +101,34 @@ The same run gives the block rows of the project's own budgets.
 |---|---|---|
 | DAC DNL, corners / mismatch | at most 0.5 LSB | 0.004 LSB (ss_cold_rlow) / 0.108 LSB |
 | DAC unit VDS - Vdsat at code 63 | above 0 | 0.151 V (ss_hot_rlow) |
-| replica and cascode VDS - Vdsat at code 63 | above 0 | 0.090 V (ff_hot_rhigh) |
-| sensor signal at the crossing | at least 0.4 mV per LSB | 0.55 mV (ss_cold_rlow) |
-| Icmp / Istep | 49.5 to 50.5 | 49.68 (ff_cold_rhigh) to 50.12 (ss_cold_rlow) |
-| replica drain against the M1 drain | at most 50 mV | 35 mV (ff_hot_rhigh) |
-| vbias step at sensor power-down | at most 0.5 mV | 0.135 mV (ff_hot_rhigh) |
-| sensor current, sense_en low | at most 1 uA with the comparator | 0.709 uA (ff_hot_rhigh) |
-| comparator current, clock low | | 0.293 uA (ff_hot_rhigh) |
-| sensor and comparator together | at most 1 uA | 1.0017 uA (ff_hot_rhigh), not met |
+| replica and cascode VDS - Vdsat at code 63 | above 0 | 0.071 V (ff_hot_rhigh) |
+| sensor signal at the crossing | at least 0.4 mV per LSB | 0.72 mV (ss_cold_rlow) |
+| Icmp / Istep | 49.5 to 50.5 | 49.66 (ff_cold_rhigh) to 50.09 (ss_cold_rlow) |
+| replica drain against the M1 drain | at most 50 mV | 44 mV (ff_hot_rhigh) |
+| vbias step at sensor power-down | at most 0.5 mV | 0.176 mV (ff_hot_rhigh) |
+| sensor current, sense_en low | at most 1 uA with the comparator | 0.723 uA (ff_hot_rhigh) |
+| comparator current, clock held low | | 0.141 uA (ff_hot_rhigh) |
+| sensor and comparator together | at most 1 uA | 0.864 uA (ff_hot_rhigh) |
 | comparator offset sigma, inputs at vdd - 0.1 V / vdd - 0.3 V | at most 1 mV | 0.465 mV / 0.465 mV (10 samples) |
 
 A capacitance-only extraction changes no DC current, so the sensor's
 operating point on the extracted core equals the schematic's. At the
 crossing of node A and node B (`sensor_transfer`, the first code at which
-node A is above node B, one above the code that the search keeps) it
-reads:
+node A is above node B; the search keeps the code below it at four corners
+and the same code at ss_hot_rlow, where the two nodes differ by less than
+1 uV there) it reads:
 
 | Figure | ss_hot_rlow | ff_hot_rhigh | ss_cold_rlow | tt | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| crossing code | 44 | 17 | 34 | 21 | 10 |
-| node A / node B (V) | 0.9283 / 0.9278 | 0.9675 / 0.9673 | 0.9973 / 0.9969 | 1.1142 / 1.1140 | 1.2618 / 1.2609 |
-| VDS - Vdsat of MA / MB (V) | 0.291 / 0.242 | 0.426 / 0.358 | 0.299 / 0.244 | 0.475 / 0.412 | 0.647 / 0.568 |
-| VDS - Vdsat of the MA / MB cascodes (V) | 0.268 / 0.286 | 0.176 / 0.206 | 0.439 / 0.454 | 0.341 / 0.365 | 0.364 / 0.391 |
-| least VDS - Vdsat at code 63 (V) | 0.200 | 0.090 | 0.183 | 0.294 | 0.306 |
-| replica drain offset from M1's drain (mV) | 28.8 | 35.2 | 22.6 | 28.4 | 31.9 |
-| Istep (uA) / Icmp / Istep | 17.68 / 50.10 | 21.97 / 50.02 | 17.52 / 50.12 | 20.14 / 49.94 | 22.83 / 49.68 |
-| gate step (mV) | 41.0 | 62.0 | 39.6 | 50.9 | 62.8 |
-| signal (mV per LSB) | 0.65 | 1.30 | 0.55 | 0.87 | 1.15 |
-
+| crossing code | 44 | 18 | 34 | 22 | 10 |
+| node A / node B (V) | 0.9179 / 0.9179 | 0.9540 / 0.9525 | 0.9902 / 0.9902 | 1.1045 / 1.1036 | 1.2546 / 1.2535 |
+| VDS - Vdsat of MA / MB (V) | 0.298 / 0.233 | 0.432 / 0.342 | 0.306 / 0.235 | 0.480 / 0.399 | 0.658 / 0.555 |
+| VDS - Vdsat of the MA / MB cascodes (V) | 0.255 / 0.279 | 0.160 / 0.197 | 0.430 / 0.449 | 0.329 / 0.359 | 0.352 / 0.388 |
+| least VDS - Vdsat at code 63 (V) | 0.191 | 0.071 | 0.174 | 0.283 | 0.293 |
+| replica drain offset from M1's drain (mV) | 34.5 | 44.0 | 28.0 | 35.6 | 40.6 |
+| Istep (uA) / Icmp / Istep | 23.34 / 50.07 | 29.01 / 49.99 | 23.13 / 50.09 | 26.59 / 49.92 | 30.14 / 49.66 |
+| gate step (mV) | 53.5 | 81.1 | 51.6 | 66.4 | 82.0 |
+| signal (mV per LSB) | 0.85 | 1.70 | 0.72 | 1.13 | 1.50 |
 
 The step follows the rppd corner, temperature and iref, as it must, since
 the target is gm = k / R_step.
@@ -224,19 +225,21 @@ trimmed code, and finds IIP3 from two-tone transients of the model at
 
 | Corner | Code, transistors / model | S21, model / transistors | NF, model / transistors | IIP3 (model) |
 |---|---|---|---|---|
-| tt | 20 / 20 | 14.26 / 14.10 dB | 1.71 / 1.85 dB | 0.56 dBm |
-| ss_hot_rlow | 43 / 42 | 14.58 / 14.55 dB | 2.13 / 2.27 dB | 10.45 dBm |
-| ss_cold_rlow | 33 / 33 | 14.37 / 14.27 dB | 1.37 / 1.47 dB | 8.47 dBm |
-| ff_cold_rhigh | 9 / 9 | 13.51 / 13.58 dB | 1.41 / 1.53 dB | -2.53 dBm |
-| ff_hot_rhigh | 16 / 17 | 13.90 / 13.83 dB | 2.16 / 2.32 dB | 2.37 dBm |
+| tt | 21 / 21 | 14.38 / 14.22 dB | 1.70 / 1.84 dB | 0.83 dBm |
+| ss_hot_rlow | 44 / 43 | 14.64 / 14.61 dB | 2.13 / 2.27 dB | 9.67 dBm |
+| ss_cold_rlow | 33 / 34 | 14.37 / 14.27 dB | 1.37 / 1.47 dB | 8.48 dBm |
+| ff_cold_rhigh | 9 / 10 | 13.51 / 13.58 dB | 1.41 / 1.53 dB | -2.53 dBm |
+| ff_hot_rhigh | 17 / 17 | 14.04 / 13.96 dB | 2.15 / 2.31 dB | 2.60 dBm |
+
+These are from the `model` bench of the CI run named under Results.
 
 The model reads NF 0.10 to 0.16 dB low, because it has no induced gate
 noise, and its S11 is 4 to 8 dB less deep than the transistors'. Neither is
 a row. `make model-sweep` runs the bench at the five corners and the tt
 fit alone from -40 to 125 C and 1.08 to 1.32 V, and writes
 `records/model_sweep.md`. There the model's trimmed code moves from 16 to
-26 and its trimmed S21 stays within 14.26 to 14.35 dB, against 13.56 to
-14.83 dB with the code fixed at 20. Away from the fit's own temperature
+26 and its trimmed S21 stays within 14.29 to 14.42 dB, against 13.57 to
+14.82 dB with the code fixed at 20. Away from the fit's own temperature
 the model moves only through its fitted coefficients, so this record is
 narrower than the transistor spread of the `retrim_pairings` runs.
 
@@ -313,33 +316,34 @@ about 0.13 dB, inside the 0.3 dB mismatch budget.
 ## CPU time
 
 Process CPU time of one run, as the bench reads it from the operating
-system, over every corner and sample of the last two `.ci/run`s on a clean
-clone (the second on the final commit, with the same figures), each run on
-one thread with the other seven cores busy with runs of their own:
+system, over every corner and sample of the `.ci/run` named under Results,
+each run on one thread with the other seven cores busy with runs of their
+own:
 
 | Run | Time | Budget |
 |---|---|---|
-| calibration (power-up transient 416 to 602 s, then the 64-code sweep) | 640 to 877 s | 4 CPU minutes, not met |
-| sparam (six SAR trials, .sp and .noise) | 39 to 63 s | 2 CPU minutes |
-| sparam_fixed | 4.7 to 11.2 s | |
-| model (block runs, fits, transistor trim and the model) | 58 to 78 s (`signoff sim`, one corner at a time) | |
-| logic (27 cases and the reset test) | 5.6 s (`signoff sim`) | |
-| flow (OpenROAD, two threads, and OpenSTA) | 69 s (`signoff sim`) | |
-| drift | 75 to 105 s | |
-| retrim | 70 to 125 s | |
-| sensor_transfer | 31 to 40 s | |
+| calibration (power-up transient 469 to 581 s, then the 64-code sweep) | 718 to 855 s | 4 CPU minutes, not met |
+| sparam (six SAR trials, .sp and .noise) | 33 to 45 s | 2 CPU minutes |
+| sparam_fixed | 4.6 to 9.6 s | |
+| model (block runs, fits, transistor trim and the model) | 70 to 99 s | |
+| logic (27 cases and the reset test) | 7.8 s | |
+| flow (OpenROAD, two threads, and OpenSTA) | 77 s | |
+| drift | 114 s | |
+| retrim | 82 to 114 s | |
+| sensor_transfer | 32 to 36 s | |
 
 The extracted core has one device a finger, 598 in place of 49, which
 makes every run three to four times slower than on the schematic, where a
-calibration run took 169 s at tt. The comparator's offset search
-(`strongarm_offset`), which does not touch the core, took 142 s at tt
-(`signoff sim`, schematic comparator). Trials that start their clock at
-1 ns and read at 21.5 ns, a sweep that alters the code sources in place
-and a power-up that releases reset at the end of the supply ramp cut the
-calibration run by about a fifth, and the rest of its time is the
-59-cycle search, about 600 time steps a cycle. The calibration budget is
-listed in `signoff/pending`. The whole `.ci/run` took 42 and 37 minutes
-on 8 cores, against the aim of 30.
+calibration run took 169 s at tt, and device evaluation is 92% of a
+calibration run. Trials that start their clock at 1 ns and read at
+21.5 ns, a sweep that alters the code sources in place and a power-up that
+releases reset at the end of the supply ramp cut the calibration run by
+about a fifth. ngspice sets its truncation factor trtol to 1 for a circuit
+with XSPICE devices; a power-up at 7 took 323 to 382 s in the CI run of
+0f49052, but two of its ten mismatch samples stopped on "timestep too
+small", so the power-up stays at 1 (`doc/failures.rst`). The calibration
+budget is listed in `signoff/pending`. The whole `.ci/run` took 43
+minutes on 8 cores, against the aim of 30.
 
 ## Set-up and use
 
@@ -372,12 +376,11 @@ corner and sample on the extracted core and holds each figure to the
 specification's limits. `signoff run signoff/core.toml` judges the drawn
 core alone: DRC, LVS, extraction and its own rows. The last line of a run
 is the verdict, and only SIGNOFF PASS is signed off. In the clean-clone
-CI run of d7ff3de, before the model, controller bench and flow were
-added, the verdict was SIGNOFF PASS for `core` and SIGNOFF OPEN for
-`narrowgm`. No `.ci/run` of the final commit had finished when these
-figures were written.
-Every item that fails is listed in `signoff/pending` with its reason and
-best figure. Every part of the specification is built.
+`.ci/run` of commit 48b4706 the verdict was SIGNOFF PASS for `core` and
+SIGNOFF PASS for `narrowgm`, with every planted fault caught. Every part
+of the specification is built. `signoff/pending` holds one project
+budget still missed, the CPU time of a calibration run, with its best
+figure; its three attempts are in `doc/failures.rst`.
 
 The planted faults are patches in `tests/faults/`, each a slip a designer
 could make, which signoff applies to a copy of the project:
@@ -385,9 +388,13 @@ could make, which signoff applies to a copy of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | `m1_source_on_ties` | the M1 source strap drawn from tie column to tie column, onto the ties | LVS of `signoff/core.toml` (src shorted to the substrate) |
-| `icmp_sink_49_fingers` | the Icmp sink drawn with 49 iref diode fingers instead of 50 | row `sensor_ratio` at every corner (Icmp / Istep 48.70 to 49.13) |
-| `rl_half_length` | RL drawn with half its length, about 98 ohm | row `s21`; the model's S21 falls with the transistors' (11.83 against 11.67 dB at tt, `signoff sim` of the patched copy), because the model reads RL from lna_passives |
+| `icmp_sink_one_finger_short` | the Icmp sink drawn with 65 iref diode fingers instead of 66 | row `sensor_ratio` at every corner (Icmp / Istep 48.92 to 49.34) |
+| `rl_half_length` | RL drawn with half its length, about 98 ohm | row `s21` at four corners (11.30 to 12.06 dB); the model's S21 falls with the transistors' (11.83 against 11.67 dB at tt, `signoff sim` of the patched copy before the sensor's step grew), because the model reads RL from lna_passives |
 | `trial_bit_kept_on_cmp_high` | the controller keeps the trial bit when cmp is high | row `logic_failures` (76 failed checks in a run of the patched copy) |
+
+In the CI run named under Results signoff caught all four: the three of
+`signoff/narrowgm.toml` with the figures above, and `m1_source_on_ties` in
+LVS of `signoff/core.toml`.
 
 ## Benches
 
