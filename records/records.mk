@@ -39,7 +39,7 @@ build/retrim_pairings/%.txt: $(RECORD_INPUTS) | requirements
 .PHONY: model-sweep
 model-sweep: records/model_sweep.md
 
-build/model_sweep/%.txt: signoff/narrowgm.toml $(RECORD_INPUTS) | requirements model layout
+build/model_sweep/%.txt: $(RECORD_INPUTS) model/narrowgm_lna.va | requirements model layout
 	mkdir -p build/model_sweep
 	signoff sim signoff/narrowgm.toml model --corner $* --samples 0 -j 1 \
 		--out build/model_sweep/$* > $@.part 2>&1
