@@ -4,7 +4,7 @@
 
 * input: dc block, lg, bias feed
 XCDC rfin nin cap_cmim w=80u l=80u ; 9.6 pf, 11 ohm at 1.5 ghz in series with the 50 ohm source
-XLG nin gate inductor_q10 l=16.5n ; with ls, resonates cgs at 1.5 ghz
+XLG nin gate inductor_q10 l=16.0n ; with ls, resonates the extracted gate port at 1.5 ghz
 XRBIAS gate vbias vss rppd w=0.5u l=19u ; 10k, adds about 0.1 db of noise at the gate
 
 * degeneration, sets the 50 ohm real part with m1's ft

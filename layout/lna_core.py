@@ -10,7 +10,7 @@ layout = db.Layout()
 core = layout.create_cell("lna_core")
 layer = {name: layout.layer(number, 0) for name, number in [
     ("poly", 5), ("cont", 6), ("metal1", 8), ("via1", 19), ("metal2", 10),
-    ("via2", 29), ("metal3", 30), ("via3", 49), ("metal4", 50)]}
+    ("via2", 29), ("metal3", 30)]}
 
 PITCH = 0.51
 GAP = 0.6
@@ -18,22 +18,35 @@ TIE = 0.8
 TIE_GAP = 0.5
 
 # heights of the upper half, the lower half is its mirror image about y = 0
-INPUT = 1.0
-CASCODE = 4.7
+INPUT = 2.0
 FINGER = 2.5
-SOURCE_STRAP = (1.75, 2.75)
-DRAIN_STRAP = (5.45, 6.45)
-D_BAR = (3.8, 4.4)
-VCAS_BAR = (CASCODE + FINGER + 0.25, CASCODE + FINGER + 0.78)
-TIE_ROW = 8.5
-TRACK = 10.0
+CASCODE = 7.4
+CASCODE_FINGER = 5.0
+D_PLATE = (INPUT + FINGER + 0.3, CASCODE - 0.3)
+VCAS_BAR = (CASCODE + CASCODE_FINGER + 0.25, CASCODE + CASCODE_FINGER + 0.78)
+TIE_ROW = CASCODE + CASCODE_FINGER + 1.3
+MB_BAR = (INPUT + FINGER + 0.3, INPUT + FINGER + 0.9)
 
-units = {kind: (layout.create_cell("nmos", "SG13_dev", {"w": w, "l": "0.13u", "ng": str(ng)}), ng)
-         for kind, w, ng in [("m", "50u", 20), ("a", "20u", 8), ("b", "20u", 8), ("dummy", "5u", 2), ("mb", "15u", 6)]}
+# metal2 buses as (bottom, top); gate buses lie between the halves, the others repeat in each half
+BUS = {"gate": (-0.3, 0.3), "gate_a": (1.2, 1.5), "gate_b": (-1.5, -1.2),
+       "src": (2.05, 2.85), "vss": (3.65, 4.45),
+       "d1": (4.9, 5.4), "da": (5.7, 6.2), "db": (6.5, 7.0),
+       "drain": (7.8, 8.8), "drain_a": (9.3, 9.9), "drain_b": (10.4, 11.0)}
+NETS = {"m": ("gate", "src", "d1", "drain"),
+        "a": ("gate_a", "vss", "da", "drain_a"),
+        "b": ("gate_b", "vss", "db", "drain_b")}
+
+# one row from left to right, the lower row the same. The spare slot (s) brings MA's and MB's second
+# moments about M1's centroid within 1% of M1's own, which no order of the 18 units alone does.
+ORDER = "abmmmsmmbmambaambmm"
+
+cells = {kind: (layout.create_cell("nmos", "SG13_dev", {"w": w, "l": "0.13u", "ng": str(ng)}), ng)
+         for kind, w, ng in [("unit", "20u", 8), ("cascode", "20u", 4), ("dummy", "5u", 2),
+                             ("dummy_cascode", "10u", 2), ("mb", "15u", 6)]}
 
 
 def width(kind):
-    return units[kind][1] * PITCH + 0.3
+    return cells[kind][1] * PITCH + 0.3
 
 
 def box(name, x1, y1, x2, y2, side=1):
@@ -58,25 +71,16 @@ def cuts(name, x, y, nx, ny, side=1):
             box(name, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
 
-def stack(x, y, bottom, top, side=1, ny=1):
-    """vias two abreast from one metal up to another, with pads on the metals between"""
-    levels = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4"]
-    for k in range(levels.index(bottom), levels.index(top), 2):
-        if k > levels.index(bottom):
-            box(levels[k], x - 0.35, y - 0.25 - 0.205 * (ny - 1), x + 0.35, y + 0.25 + 0.205 * (ny - 1), side)
-        cuts(levels[k + 1], x, y, 2, ny, side)
-
-
 def tie(x, y, w, h):
     place(layout.create_cell("ptap1", "SG13_dev", {"w": f"{w:.3f}u", "l": f"{h:.3f}u"}), x, y)
 
 
-def stripes(x, kind, parity):
-    return [x + 0.15 + k * PITCH for k in range(units[kind][1] + 1) if k % 2 == parity]
+def stripes(x, kind, parity=None):
+    return [x + 0.15 + k * PITCH for k in range(cells[kind][1] + 1) if parity is None or k % 2 == parity]
 
 
 def fingers(x, kind):
-    return [x + 0.405 + j * PITCH for j in range(units[kind][1])]
+    return [x + 0.405 + j * PITCH for j in range(cells[kind][1])]
 
 
 def gate_bar(x1, x2, centres, y, side, metal_to):
@@ -87,170 +91,158 @@ def gate_bar(x1, x2, centres, y, side, metal_to):
     box("metal1", x1 + 0.275, y + 0.07 if metal_to > y else y + 0.23, x2 - 0.275, metal_to, side)
 
 
-def via_pads(xs, y, side):
+def via_pads(xs, net, side):
+    bottom, top = BUS[net]
+    rows = 2 if top - bottom >= 0.8 else 1
     for cx in xs:
-        box("metal1", cx - 0.105, y - 0.35, cx + 0.105, y + 0.35, side)
-        cuts("via1", cx, y, 1, 2, side)
+        box("metal1", cx - 0.105, (bottom + top) / 2 - 0.35, cx + 0.105, (bottom + top) / 2 + 0.35, side)
+        cuts("via1", cx, (bottom + top) / 2, 1, rows, side)
+
+
+def middle(net):
+    return sum(BUS[net]) / 2
 
 
 # columns from left to right
-order = ["dummy", "a", "a", "b", "b", "tie", "m", "m", "m", "m", "tie", "b", "b", "a", "a", "dummy"]
 mb_x = 0.0
-x = mb_x + width("mb") + TIE_GAP
-ties = [x]
-x += TIE + TIE_GAP
+ring_left = mb_x + width("mb") + TIE_GAP
+x = ring_left + TIE + TIE_GAP
 columns = []
-for kind in order:
-    if kind == "tie":
-        x += TIE_GAP - GAP
-        ties.append(x)
-        x += TIE + TIE_GAP
-        continue
+for kind in "d" + ORDER + "d":
     columns.append((kind, x))
-    x += width(kind) + GAP
-x += TIE_GAP - GAP
-ties.append(x)
+    x += (width("dummy") if kind == "d" else width("unit")) + GAP
+ring_right = x - GAP + TIE_GAP
+units = [(kind, x) for kind, x in columns if kind in NETS]
+first, last = columns[1][1], columns[-2][1] + width("unit")
 
-groups = []
-for kind, x in columns:
-    if groups and groups[-1][0] == kind and kind != "dummy":
-        groups[-1][2] = x + width(kind)
-        groups[-1][3].append(x)
-    else:
-        groups.append([kind, x, x + width(kind), [x]])
-
-nets = {"m": ("gate", "src", "d1", "drain"),
-        "a": ("gate_a", "vss", "da", "drain_a"),
-        "b": ("gate_b", "vss", "db", "drain_b")}
-spines = {}
-
-# substrate ties: a ring, and columns between the replicas and m1
+# substrate ring
 top_tie = TIE_ROW + TIE
-for tx in (ties[0], ties[-1]):
+for tx in (ring_left, ring_right):
     tie(tx, -top_tie, TIE, 2 * top_tie)
-for tx in ties[1:-1]:
-    tie(tx, -(CASCODE + FINGER), TIE, 2 * (CASCODE + FINGER))
 for side in (1, -1):
     y = TIE_ROW if side > 0 else -top_tie
-    tie(ties[0] + TIE + 0.4, y, ties[-1] - ties[0] - TIE - 0.8, TIE)
-    box("metal1", ties[0] + 0.15, TIE_ROW + 0.15, ties[-1] + TIE - 0.15, top_tie - 0.15, side)
+    tie(ring_left + TIE + 0.4, y, ring_right - ring_left - TIE - 0.8, TIE)
+    box("metal1", ring_left + 0.15, TIE_ROW + 0.15, ring_right + TIE - 0.15, top_tie - 0.15, side)
+
+# metal2 buses, each from its first unit to its last
+spans = {}
+for kind, x in units:
+    for net in NETS[kind]:
+        x1, x2 = spans.get(net, (x, x))
+        spans[net] = (min(x1, x), max(x2, x + width("unit")))
+spans["vss"] = (mb_x, ring_right + TIE)
+for net, (x1, x2) in spans.items():
+    for side in ((1,) if net.startswith("gate") else (1, -1)):
+        box("metal2", x1 + 0.05, BUS[net][0], x2 - 0.05, BUS[net][1], side)
+for side in (1, -1):
+    for tx in (ring_left, ring_right):
+        cuts("via1", tx + TIE / 2, middle("vss"), 1, 2, side)
 
 for side in (1, -1):
-    # devices
-    for kind, x in columns:
-        place(units[kind][0], x, INPUT, side)
-        place(units[kind][0], x, CASCODE, side)
-
     # vcas bar along the cascode row
-    first, last = groups[1][1], groups[-2][2]
-    centres = [cx for kind, x in columns if kind != "dummy" for cx in fingers(x, kind)]
-    gate_bar(first, last, centres, CASCODE + FINGER + 0.18, side, VCAS_BAR[1])
+    cascodes = [x + (width("unit") - width("cascode")) / 2 for kind, x in units]
+    centres = [cx for x in cascodes for cx in fingers(x, "cascode")]
+    gate_bar(first, last, centres, CASCODE + CASCODE_FINGER + 0.18, side, VCAS_BAR[1])
 
-    for kind, x1, x2, xs in groups:
-        if kind == "dummy":
+    for kind, x in columns:
+        if kind == "d":
             # every terminal on the ring
-            outer, inner = (ties[0] + 0.4, x1 + 0.5) if x1 < ties[1] else (ties[-1] + 0.4, x2 - 0.5)
-            gate_bar(x1, x2, fingers(x1, kind), CASCODE + FINGER + 0.18, side, VCAS_BAR[1])
-            gate_bar(x1, x2, fingers(x1, kind), INPUT - 0.48, side, 0)
-            box("metal1", x1 + 0.07, INPUT + FINGER, x2 - 0.07, CASCODE, side)
+            x2 = x + width("dummy")
+            outer, inner = (ring_left + 0.4, x + 0.5) if x < first else (ring_right + 0.4, x2 - 0.5)
+            place(cells["dummy"][0], x, INPUT, side)
+            place(cells["dummy_cascode"][0], x, CASCODE, side)
+            gate_bar(x, x2, fingers(x, "dummy"), CASCODE + CASCODE_FINGER + 0.18, side, VCAS_BAR[1])
+            gate_bar(x, x2, fingers(x, "dummy"), INPUT - 0.48, side, 0)
+            box("metal1", x + 0.07, INPUT + FINGER, x2 - 0.07, CASCODE, side)
             for y1, y2 in [(0, 0.75), (INPUT + FINGER, CASCODE), VCAS_BAR]:
                 box("metal1", outer, y1, inner, y2, side)
             continue
 
+        x2 = x + width("unit")
+        place(cells["unit"][0], x, INPUT, side)
+        if kind == "s":
+            # spare: gates, sources and drains on the vss bus; its poly bar lies at the top
+            gate_bar(x, x2, fingers(x, "unit"), INPUT + FINGER + 0.18, side, D_PLATE[1])
+            box("metal1", x + 0.07, INPUT + FINGER, x2 - 0.07, D_PLATE[1], side)
+            via_pads(stripes(x, "unit"), "vss", side)
+            for cx in stripes(x, "unit"):
+                box("metal1", cx - 0.105, middle("vss"), cx + 0.105, INPUT + FINGER, side)
+            continue
+
+        gate, source, inner, drain = NETS[kind]
+        cascode = x + (width("unit") - width("cascode")) / 2
+        place(cells["cascode"][0], cascode, CASCODE, side)
+
         # input gates on a plate shared by both halves
-        gate_bar(x1, x2, [cx for x in xs for cx in fingers(x, kind)], INPUT - 0.48, side, 0)
-
-        # inner node: odd stripes run straight from input to cascode
-        odd = [cx for x in xs for cx in stripes(x, kind, 1)]
-        for cx in odd:
-            box("metal1", cx - 0.08, INPUT + FINGER, cx + 0.08, CASCODE, side)
-        box("metal1", odd[0] - 0.08, D_BAR[0], odd[-1] + 0.08, D_BAR[1], side)
-
-        # sources and drains on metal2
-        even = [cx for x in xs for cx in stripes(x, kind, 0)]
-        via_pads(even, sum(SOURCE_STRAP) / 2, side)
-        via_pads(even, sum(DRAIN_STRAP) / 2, side)
-        box("metal2", x1 + 0.05, DRAIN_STRAP[0], x2 - 0.05, DRAIN_STRAP[1], side)
-        if kind == "m":
-            box("metal2", x1 + 0.05, SOURCE_STRAP[0], x2 - 0.05, SOURCE_STRAP[1], side)
+        gate_bar(x, x2, fingers(x, "unit"), INPUT - 0.48, side, 0)
         if side > 0:
-            spines.setdefault(kind, []).append((x1, x2, xs))
+            cx = x + width("unit") / 2
+            if gate == "gate":
+                cuts("via1", cx, 0, 9, 1)
+            else:
+                cuts("via1", cx, middle(gate), 4, 1)
 
-# replica sources to the ties, across the dummies
-for side in (1, -1):
-    for x1, x2 in [(mb_x if side > 0 else ties[0], ties[1] + TIE), (ties[-2], ties[-1] + TIE)]:
-        box("metal2", x1 + 0.05, SOURCE_STRAP[0], x2 - 0.05, SOURCE_STRAP[1], side)
-    for tx in ties:
-        cuts("via1", tx + TIE / 2, sum(SOURCE_STRAP) / 2, 1, 2, side)
+        # inner node: odd stripes meet on a plate between the rows
+        odd = stripes(x, "unit", 1)
+        for cx in odd:
+            box("metal1", cx - 0.08, INPUT + FINGER, cx + 0.08, D_PLATE[1], side)
+        for cx in stripes(cascode, "cascode", 1):
+            box("metal1", cx - 0.08, D_PLATE[0], cx + 0.08, CASCODE, side)
+        box("metal1", odd[0] - 0.08, D_PLATE[0], odd[-1] + 0.08, D_PLATE[1], side)
+        cuts("via1", x + width("unit") / 2, middle(inner), 4, 1, side)
 
-# m1: src, d1 and drain joined across the halves over the middle of each unit and gap
-for x1, x2, xs in spines["m"]:
-    for x in xs:
-        cx = x + width("m") / 2
+        # sources and drains to their buses
+        via_pads(stripes(x, "unit", 0), source, side)
+        via_pads(stripes(cascode, "cascode", 0), drain, side)
+
+# drains and m1 sources joined across the halves in every column; the metal3 is narrow
+# because it crosses the gate buses
+for kind, x in units:
+    gate, source, inner, drain = NETS[kind]
+    legs = [(drain, x + 3.58)] + ([(source, x + 0.8)] if kind == "m" else [])
+    for net, cx in legs:
+        rows = 2 if BUS[net][1] - BUS[net][0] >= 0.8 else 1
+        box("metal3", cx - 0.25, -BUS[net][1], cx + 0.25, BUS[net][1])
         for side in (1, -1):
-            cuts("via2", cx, sum(SOURCE_STRAP) / 2, 2, 2, side)
-            stack(cx, sum(DRAIN_STRAP) / 2, "metal2", "metal4", side, ny=2)
-        box("metal3", cx - 0.4, -SOURCE_STRAP[1], cx + 0.4, SOURCE_STRAP[1])
-        box("metal4", cx - 0.4, -DRAIN_STRAP[1], cx + 0.4, DRAIN_STRAP[1])
-    for x in xs[1:]:
-        cx = x - GAP / 2
-        for side in (1, -1):
-            stack(cx, sum(D_BAR) / 2, "metal1", "metal3", side)
-        box("metal3", cx - 0.4, -D_BAR[1], cx + 0.4, D_BAR[1])
+            cuts("via2", cx, middle(net), 1, rows, side)
 
-# replicas: each net joined across the halves, then to the other side over the top
-tracks = {}
-for kind in ("a", "b"):
-    gate, _, inner, drain = nets[kind]
-    for x1, x2, xs in spines[kind]:
-        legs = [(gate, xs[0] + width(kind) / 2, -0.3),
-                (inner, xs[1] - GAP / 2, -D_BAR[1]),
-                (drain, xs[1] + width(kind) / 2, -DRAIN_STRAP[1])]
-        stack(legs[0][1], 0, "metal1", "metal3")
-        for side in (1, -1):
-            stack(legs[1][1], sum(D_BAR) / 2, "metal1", "metal3", side)
-            cuts("via2", legs[2][1], sum(DRAIN_STRAP) / 2, 2, 2, side)
-        for net, cx, y in legs:
-            track = TRACK + ["gate_a", "gate_b", "da", "db", "drain_a", "drain_b"].index(net)
-            box("metal3", cx - 0.4, y, cx + 0.4, track + 0.6)
-            cuts("via2", cx, track + 0.3, 2, 1)
-            tracks.setdefault(net, [track, cx, cx])
-            tracks[net][1:] = [min(tracks[net][1], cx), max(tracks[net][2], cx)]
-for net, (track, x1, x2) in tracks.items():
-    box("metal2", x1 - 0.4, track, x2 + 0.4, track + 0.6)
-    label("metal2", net, (x1 + x2) / 2, track + 0.3)
-
-# vcas: both cascode bars joined over the inner ties
+# vcas and the inner nets, which carry no signal between units, joined once or twice in the gaps
+gaps = [(x + width("unit") + GAP / 2, x, right) for (_, x), (_, right) in zip(units, units[1:])
+        if abs(right - x - width("unit") - GAP) < 1e-6]
+joins = [("vcas", gaps[0][0]), ("vcas", gaps[-1][0])]
+for net in ("d1", "da", "db"):
+    taken = [cx for _, cx in joins]
+    inside = [cx for cx, left, right in gaps if cx not in taken and left >= spans[net][0] and right < spans[net][1]]
+    joins.append((net, min(inside, key=lambda cx: abs(cx - (spans[net][0] + spans[net][1]) / 2))))
 vcas_y = sum(VCAS_BAR) / 2
-for tx in ties[1:-1]:
+for net, cx in joins:
+    y = vcas_y if net == "vcas" else middle(net)
     for side in (1, -1):
-        stack(tx + TIE / 2, vcas_y, "metal1", "metal3", side)
-    box("metal3", tx + TIE / 2 - 0.4, -vcas_y - 0.25, tx + TIE / 2 + 0.4, vcas_y + 0.25)
+        if net == "vcas":
+            cuts("via1", cx, y, 1, 1, side)
+            box("metal2", cx - 0.25, y - 0.25, cx + 0.25, y + 0.25, side)
+        cuts("via2", cx, y, 1, 1, side)
+    box("metal3", cx - 0.25, -y - 0.25, cx + 0.25, y + 0.25)
 
 # mb, diode connected beside the replicas
-mb = units["mb"][0]
+mb = cells["mb"][0]
 place(mb, mb_x, INPUT)
 gate_bar(mb_x, mb_x + width("mb"), fingers(mb_x, "mb"), INPUT - 0.48, 1, 0.25)
 odd = stripes(mb_x, "mb", 1)
 for cx in odd:
-    box("metal1", cx - 0.08, INPUT + FINGER, cx + 0.08, D_BAR[1])
-box("metal1", mb_x - 0.7, D_BAR[0], odd[-1] + 0.08, D_BAR[1])
-box("metal1", mb_x - 0.7, 0.25, mb_x - 0.3, D_BAR[1])
+    box("metal1", cx - 0.08, INPUT + FINGER, cx + 0.08, MB_BAR[1])
+box("metal1", mb_x - 0.7, MB_BAR[0], odd[-1] + 0.08, MB_BAR[1])
+box("metal1", mb_x - 0.7, 0.25, mb_x - 0.3, MB_BAR[1])
 box("metal1", mb_x - 0.7, 0.25, mb_x + 0.3, 0.75)
-via_pads(stripes(mb_x, "mb", 0), sum(SOURCE_STRAP) / 2, 1)
+via_pads(stripes(mb_x, "mb", 0), "vss", 1)
 
 # ports and inner nets
-m_x1, m_x2, _ = spines["m"][0]
-middle = (m_x1 + m_x2) / 2
-label("metal1", "gate", middle, 0)
-label("metal2", "src", middle, sum(SOURCE_STRAP) / 2)
-label("metal2", "drain", middle, sum(DRAIN_STRAP) / 2)
-label("metal1", "d1", middle + PITCH, sum(D_BAR) / 2)
-for kind in ("a", "b"):
-    x1, x2, xs = spines[kind][0]
-    label("metal1", nets[kind][2], x1 + 1.0, sum(D_BAR) / 2)
-label("metal1", "vcas", groups[1][1] + 1.0, vcas_y)
+centre = (first + last) / 2
+for net in BUS:
+    if net != "vss":
+        label("metal2", net, min(max(centre, spans[net][0] + 0.5), spans[net][1] - 0.5), middle(net))
+label("metal1", "vcas", first + 1.0, vcas_y)
 label("metal1", "vbias", mb_x - 0.5, 2.0)
-label("metal1", "vss", middle, TIE_ROW + TIE / 2)
+label("metal1", "vss", centre, TIE_ROW + TIE / 2)
 
 layout.write(sys.argv[1])

@@ -162,15 +162,44 @@ def check_fingers(nets, counts, names):
                                "so the layout is not the one simulated")
 
 
-def centroid_distances(layout, top, reference="gate", others=("gate_a", "gate_b"), counts=None):
+def second_moment(polygons, dbu, origin):
+    """Mean squared distance of the gate area from a point, each area taken as its bounding box."""
+    total = moment = 0.0
+    for polygon in polygons:
+        box = polygon.bbox()
+        area = polygon.area() * dbu ** 2
+        width, height = box.width() * dbu, box.height() * dbu
+        offset = np.array([(box.left + box.right) / 2, (box.bottom + box.top) / 2]) * dbu - origin
+        total += area
+        moment += area * ((offset ** 2).sum() + (width ** 2 + height ** 2) / 12)
+    return moment / total
+
+
+def gate_areas(layout, top, names, counts=None):
     nets = gate_nets(layout, top)
     if counts is not None:
-        check_fingers(nets, counts, (reference, *others))
-    missing = [name for name in (reference, *others) if name not in nets]
+        check_fingers(nets, counts, names)
+    missing = [name for name in names if name not in nets]
     if missing:
         raise MeasureError("no gate area on net " + ", ".join(missing))
+    return nets
+
+
+def centroid_distances(layout, top, reference="gate", others=("gate_a", "gate_b"), counts=None, nets=None):
+    if nets is None:
+        nets = gate_areas(layout, top, (reference, *others), counts)
     origin = centroid(nets[reference], layout.dbu)
     return {name: float(np.hypot(*(centroid(nets[name], layout.dbu) - origin))) for name in others}
+
+
+def second_moment_differences(layout, top, reference="gate", others=("gate_a", "gate_b"), counts=None, nets=None):
+    """Size of the difference of each net's second moment about the reference centroid from the
+    reference's own, in percent of the reference's."""
+    if nets is None:
+        nets = gate_areas(layout, top, (reference, *others), counts)
+    origin = centroid(nets[reference], layout.dbu)
+    own = second_moment(nets[reference], layout.dbu, origin)
+    return {name: float(abs(second_moment(nets[name], layout.dbu, origin) - own) / own * 100) for name in others}
 
 
 def boundary_points(polygons, dbu, step):
@@ -235,6 +264,9 @@ def wide_spacing(layout, top):
     to_dbu = 1.0 / layout.dbu
     for name, drawing, _ in METALS:
         metal = region(layout, top, drawing)
+
+        # a metal with no wide line reads as the search distance, as one with no neighbour within it does
+        figures[f"{name}_wide_space_um"] = SEARCH_UM
         if metal.is_empty():
             continue
         width, _ = WIDE_RULES[name]
@@ -259,9 +291,12 @@ def wide_spacing(layout, top):
 def measure(path, cell=None, netlist=None):
     layout, top = load(path, cell)
     counts = netlist_fingers(netlist, top.name) if netlist else None
+    nets = gate_areas(layout, top, ("gate", "gate_a", "gate_b"), counts)
     figures = {}
-    for name, distance in centroid_distances(layout, top, counts=counts).items():
+    for name, distance in centroid_distances(layout, top, nets=nets).items():
         figures[f"{name}_centroid_um"] = distance
+    for name, difference in second_moment_differences(layout, top, nets=nets).items():
+        figures[f"{name}_second_moment_pct"] = difference
     figures["tie_distance_um"] = tie_distance(layout, top)
     figures.update(wide_spacing(layout, top))
     return figures

@@ -67,6 +67,80 @@ def test_centroid_needs_every_net(tmp_path):
         layout_rules.centroid_distances(layout, top)
 
 
+def moment_layout(tmp_path, gate_positions, a_positions, b_positions):
+    layout, top = fresh()
+    for net, positions in (("gate", gate_positions), ("gate_a", a_positions), ("gate_b", b_positions)):
+        for x in positions:
+            gate_finger(top, layout, x, net)
+    return write(tmp_path, layout)
+
+
+# each gate is 0.13 um x 2.5 um, so its own second moment is (0.13 ** 2 + 2.5 ** 2) / 12
+OWN = (0.13 ** 2 + 2.5 ** 2) / 12
+
+
+def test_second_moment_known_answer(tmp_path):
+    # m1 at -3, -1, 1, 3 has 5 + OWN; ma at -2, 2 has 4 + OWN; mb at -4, 0 has 8 + OWN
+    path = moment_layout(tmp_path, [-3.0, -1.0, 1.0, 3.0], [-2.0, 2.0], [-4.0, 0.0])
+    layout, top = layout_rules.load(path)
+    differences = layout_rules.second_moment_differences(layout, top)
+    assert differences["gate_a"] == pytest.approx(100 * 1 / (5 + OWN), abs=1e-3)
+    assert differences["gate_b"] == pytest.approx(100 * 3 / (5 + OWN), abs=1e-3)
+
+
+def test_second_moment_other_order(tmp_path):
+    path = moment_layout(tmp_path, [-3.0, -1.0, 1.0, 3.0], [-4.0, 0.0], [-2.0, 2.0])
+    layout, top = layout_rules.load(path)
+    differences = layout_rules.second_moment_differences(layout, top)
+    assert differences["gate_a"] == pytest.approx(100 * 3 / (5 + OWN), abs=1e-3)
+    assert differences["gate_b"] == pytest.approx(100 * 1 / (5 + OWN), abs=1e-3)
+
+
+def test_second_moment_equal_spread(tmp_path):
+    # both replicas at +-sqrt(5) from the centroid match m1 exactly
+    root = 5 ** 0.5
+    path = moment_layout(tmp_path, [-3.0, -1.0, 1.0, 3.0], [-root, root], [-4.5, 4.5])
+    layout, top = layout_rules.load(path)
+    differences = layout_rules.second_moment_differences(layout, top)
+    assert differences["gate_a"] == pytest.approx(0.0, abs=0.01)
+    assert differences["gate_b"] > 1
+
+
+def test_second_moment_needs_every_net(tmp_path):
+    path = moment_layout(tmp_path, [-1.0, 1.0], [-2.0, 2.0], [])
+    layout, top = layout_rules.load(path)
+    with pytest.raises(MeasureError, match="gate_b"):
+        layout_rules.second_moment_differences(layout, top)
+
+
+def test_second_moment_needs_m1(tmp_path):
+    path = moment_layout(tmp_path, [], [-2.0, 2.0], [-4.0, 4.0])
+    layout, top = layout_rules.load(path)
+    with pytest.raises(MeasureError, match="no gate area on net gate$"):
+        layout_rules.second_moment_differences(layout, top)
+
+
+def test_measure_prints_second_moments(tmp_path, capsys):
+    path = moment_layout(tmp_path, [-3.0, -1.0, 1.0, 3.0], [-2.0, 2.0], [-4.0, 0.0])
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    box(top, layout, layout_rules.ACTIV, -8.0, 0.0, -7.0, 1.0)
+    box(top, layout, layout_rules.PSD, -8.2, -0.2, -6.8, 1.2)
+    layout.write(str(path))
+    assert layout_rules.main([str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert f"gate_a_second_moment_pct = {100 / (5 + OWN):.4f}" in printed
+    assert f"gate_b_second_moment_pct = {300 / (5 + OWN):.4f}" in printed
+
+
+def test_garbled_layout_fails_the_command(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream file" * 10)
+    assert layout_rules.main([str(path)]) == 1
+    assert "unreadable" in capsys.readouterr().err
+
+
 def tie_layout(tmp_path, near_length, far_length):
     layout, top = fresh()
     box(top, layout, layout_rules.ACTIV, -2.0, 0.0, -1.0, 1.0)
@@ -131,6 +205,17 @@ def test_wide_space_short_run_ignored(tmp_path):
     box(top, layout, (8, 0), 1.5, 0.0, 1.7, 5.0)
     layout, top = layout_rules.load(write(tmp_path, layout))
     assert layout_rules.wide_spacing(layout, top)["metal1_wide_space_um"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_metal_without_wide_line_reads_the_search(tmp_path):
+    layout, top = fresh()
+    box(top, layout, (8, 0), 0.0, 0.0, 1.0, 5.0)
+    box(top, layout, (10, 0), 0.0, 0.0, 0.2, 5.0)
+    box(top, layout, (10, 0), 0.4, 0.0, 0.6, 5.0)
+    layout, top = layout_rules.load(write(tmp_path, layout))
+    figures = layout_rules.wide_spacing(layout, top)
+    assert figures["metal2_wide_space_um"] == layout_rules.SEARCH_UM
+    assert figures["metal4_wide_space_um"] == layout_rules.SEARCH_UM
 
 
 def test_very_wide_space(tmp_path):
