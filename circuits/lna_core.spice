@@ -2,9 +2,9 @@
 
 .subckt lna_core gate src drain vcas vbias gate_a gate_b drain_a drain_b vss
 
-* m1, 20 x 20u, about 4.4 mA and 50 mS at tt; gate resistance about 0.9 ohm by hand:
-* 160 fingers of 7 ohm/sq poly at w/3l (0.28), their poly contacts (0.09), the 1.4 um metal2
-* gate bus fed at its middle (0.47) and its vias (0.05)
+* m1, 20 x 20u, about 4.4 mA and 50 mS at tt. Gate resistance about 1.6 ohm by hand: 160 fingers
+* of 7 ohm/sq poly at w/3l (0.28), their poly contacts (0.09), four via1 a unit (0.23) and the
+* 0.8 um metal2 gate bus fed at the middle of the row, units up to 45 um out (0.94)
 XM1_1 d1 gate src vss sg13_lv_nmos w=20u l=0.13u ng=8 ; 8 fingers of 2.5u, the unit of ma and mb, so edge fingers are 25% of each
 XM1_2 d1 gate src vss sg13_lv_nmos w=20u l=0.13u ng=8 ; 8 fingers of 2.5u, the unit of ma and mb, so edge fingers are 25% of each
 XM1_3 d1 gate src vss sg13_lv_nmos w=20u l=0.13u ng=8 ; 8 fingers of 2.5u, the unit of ma and mb, so edge fingers are 25% of each

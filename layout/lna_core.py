@@ -28,7 +28,7 @@ TIE_ROW = CASCODE + CASCODE_FINGER + 1.3
 MB_BAR = (INPUT + FINGER + 0.3, INPUT + FINGER + 0.9)
 
 # metal2 buses as (bottom, top); gate buses lie between the halves, the others repeat in each half
-BUS = {"gate": (-0.3, 0.3), "gate_a": (1.2, 1.5), "gate_b": (-1.5, -1.2),
+BUS = {"gate": (-0.4, 0.4), "gate_a": (1.2, 1.5), "gate_b": (-1.5, -1.2),
        "src": (2.05, 2.85), "vss": (3.65, 4.45),
        "d1": (4.9, 5.4), "da": (5.7, 6.2), "db": (6.5, 7.0),
        "drain": (7.8, 8.8), "drain_a": (9.3, 9.9), "drain_b": (10.4, 11.0)}
@@ -173,14 +173,12 @@ for side in (1, -1):
         cascode = x + (width("unit") - width("cascode")) / 2
         place(cells["cascode"][0], cascode, CASCODE, side)
 
-        # input gates on a plate shared by both halves
-        gate_bar(x, x2, fingers(x, "unit"), INPUT - 0.48, side, 0)
+        # input gates of both halves joined by two straps, which keep the gate off the buses they cross
+        gate_bar(x, x2, fingers(x, "unit"), INPUT - 0.48, side, INPUT - 0.25)
         if side > 0:
-            cx = x + width("unit") / 2
-            if gate == "gate":
-                cuts("via1", cx, 0, 9, 1)
-            else:
-                cuts("via1", cx, middle(gate), 4, 1)
+            for cx in (x + 1.5, x + 2.88):
+                box("metal1", cx - 0.35, -(INPUT - 0.25), cx + 0.35, INPUT - 0.25)
+                cuts("via1", cx, middle(gate), 2, 1)
 
         # inner node: odd stripes meet on a plate between the rows
         odd = stripes(x, "unit", 1)
