@@ -27,7 +27,7 @@ VCAS_BAR = (CASCODE + CASCODE_FINGER + 0.25, CASCODE + CASCODE_FINGER + 0.78)
 TIE_ROW = CASCODE + CASCODE_FINGER + 1.3
 MB_BAR = (INPUT + FINGER + 0.3, INPUT + FINGER + 0.9)
 
-# metal2 buses as (bottom, top); gate buses lie between the halves, the others repeat in each half
+# metal2 buses as (bottom, top), the gate buses between the halves and the others in each half
 BUS = {"gate": (-0.4, 0.4), "gate_a": (1.2, 1.5), "gate_b": (-1.5, -1.2),
        "src": (2.05, 2.85), "vss": (3.65, 4.45),
        "d1": (4.9, 5.4), "da": (5.7, 6.2), "db": (6.5, 7.0),
@@ -37,7 +37,8 @@ NETS = {"m": ("gate", "src", "d1", "drain"),
         "b": ("gate_b", "vss", "db", "drain_b")}
 
 # one row from left to right, the lower row the same. The spare slot (s) brings MA's and MB's second
-# moments about M1's centroid within 1% of M1's own, which no order of the 18 units alone does.
+# moments about M1's centroid within 1% of M1's own, which no order of the 18 units in two equal
+# rows does.
 ORDER = "abmmmsmmbmambaambmm"
 
 cells = {kind: (layout.create_cell("nmos", "SG13_dev", {"w": w, "l": "0.13u", "ng": str(ng)}), ng)
@@ -173,7 +174,8 @@ for side in (1, -1):
         cascode = x + (width("unit") - width("cascode")) / 2
         place(cells["cascode"][0], cascode, CASCODE, side)
 
-        # input gates of both halves joined by two straps, which keep the gate off the buses they cross
+        # input gates of both halves joined by two straps rather than a plate, to keep the gate's
+        # overlap with the replica gate buses small
         gate_bar(x, x2, fingers(x, "unit"), INPUT - 0.48, side, INPUT - 0.25)
         if side > 0:
             for cx in (x + 1.5, x + 2.88):
@@ -193,8 +195,8 @@ for side in (1, -1):
         via_pads(stripes(x, "unit", 0), source, side)
         via_pads(stripes(cascode, "cascode", 0), drain, side)
 
-# drains and m1 sources joined across the halves in every column; the metal3 is narrow
-# because it crosses the gate buses
+# drains and m1 sources joined across the halves in every column, on narrow metal3 because it
+# crosses the gate buses
 for kind, x in units:
     gate, source, inner, drain = NETS[kind]
     legs = [(drain, x + 3.58)] + ([(source, x + 0.8)] if kind == "m" else [])
