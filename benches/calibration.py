@@ -13,13 +13,19 @@ CODES = 64
 # lies near it and every edge counted from it reaches the controller
 RELEASE_S = CLOCK_S + 0.75 * PERIOD_S
 
-# done rises on the 59th edge after the release. The tone waits 1 us after it because the Icmp
-# sink kicks the iref line as the sensor powers down, and vbias and the M1 gate recover from a
-# dip of about 20 mV with time constants of 100 to 140 ns.
-DONE_S = CLOCK_S + 59 * PERIOD_S
-TONE_S = DONE_S + 1.0e-6
-STOP_S = TONE_S + 22e-9
-WINDOW_S = (TONE_S + 11e-9, TONE_S + 21e-9)
+# done rises on the 31st edge after the release: two synchroniser edges, one out of idle, four
+# settle edges and six trials of four
+CYCLES = 31
+DONE_S = CLOCK_S + CYCLES * PERIOD_S
+
+# the supply current dips by up to 3.4% as the sensor powers down and moves by at most 0.03%
+# from one clock period to the next 0.6 us later at every corner, so the tone waits that long
+TONE_S = DONE_S + 0.6e-6
+
+# six periods of the tone from 8 ns read the same gain within 0.001 dB as fifteen from 11 ns
+# at tt and ss_hot_rlow
+STOP_S = TONE_S + 12.5e-9
+WINDOW_S = (TONE_S + 8e-9, TONE_S + 12e-9)
 
 # two whole clock periods just before the tone, for the power and the settling check
 IDLE_WINDOWS = ((TONE_S - 2 * PERIOD_S, TONE_S - PERIOD_S), (TONE_S - PERIOD_S, TONE_S))

@@ -114,20 +114,22 @@ def cpu_seconds(log):
     return sum(float(value) for value in re.findall(r"^process cpu seconds ([0-9.]+)$", log, flags=re.M))
 
 
-# the clock of tb_fixed_code.sp rises at 1 ns and cmp settles at most 15.1 ns later at the
-# corners (ff_hot_rhigh), so the decision is read 5 ns after the slowest one
-TRIAL_READ = "21.5n"
+# the clock of tb_fixed_code.sp is half way up at 0.45 ns and cmp settles at most 15.1 ns later
+# at the corners (ff_hot_rhigh, at the crossing code), so the decision is read 2.4 ns after the
+# slowest one and the trial stops just after it
+TRIAL_READ = "18n"
+TRIAL_STOP = "18.5n"
 RETRY_MARK = "trial repeated"
 
 # A trial can still stop on a time step too small near the latch edge (one code of one
 # mismatch sample of the extracted core). It is run once more with a finer step, and
 # ngspice() accepts the stop only where this repeat follows it.
 TRIAL = [
-    "tran 0.5n 22n",
+    f"tran 0.5n {TRIAL_STOP}",
     "let reached = time[length(time) - 1]",
     f"if reached < {TRIAL_READ}",
     f"echo {RETRY_MARK} after a stop at $&reached",
-    "tran 0.1n 22n 0 0.1n",
+    f"tran 0.1n {TRIAL_STOP} 0 0.1n",
     "end",
     f"meas tran decision find v(cmp) at={TRIAL_READ}",
 ]

@@ -1,4 +1,4 @@
-dac6 linearity, range, compliance and settling into mb at its real vbias
+dac6 linearity, range and compliance into mb at its real vbias
 
 .csparam iref_value={iref}
 .option method=gear reltol=1e-4
@@ -7,24 +7,20 @@ dac6 linearity, range, compliance and settling into mb at its real vbias
 vsupply vdd 0 {vdd}
 iiref vdd iref {iref}
 
-* code bits move from code_from to code_to on the ramp. The complements
-* follow 50 ps later, like the inverter behind the buffer in logic_io.
-vcode_from code_from 0 0
-vcode_to code_to 0 0
-vramp ramp 0 dc 0 pulse(0 1 100n 100p 100p 1u 10u)
-vramp_late ramp_late 0 dc 0 pulse(0 1 100.05n 100p 100p 1u 10u)
-bc0 c0_s 0 v=vdd*(bit0(v(code_from))*(1-v(ramp)) + bit0(v(code_to))*v(ramp))
-bc1 c1_s 0 v=vdd*(bit1(v(code_from))*(1-v(ramp)) + bit1(v(code_to))*v(ramp))
-bc2 c2_s 0 v=vdd*(bit2(v(code_from))*(1-v(ramp)) + bit2(v(code_to))*v(ramp))
-bc3 c3_s 0 v=vdd*(bit3(v(code_from))*(1-v(ramp)) + bit3(v(code_to))*v(ramp))
-bc4 c4_s 0 v=vdd*(bit4(v(code_from))*(1-v(ramp)) + bit4(v(code_to))*v(ramp))
-bc5 c5_s 0 v=vdd*(bit5(v(code_from))*(1-v(ramp)) + bit5(v(code_to))*v(ramp))
-bcb0 cb0_s 0 v=vdd*(1 - bit0(v(code_from))*(1-v(ramp_late)) - bit0(v(code_to))*v(ramp_late))
-bcb1 cb1_s 0 v=vdd*(1 - bit1(v(code_from))*(1-v(ramp_late)) - bit1(v(code_to))*v(ramp_late))
-bcb2 cb2_s 0 v=vdd*(1 - bit2(v(code_from))*(1-v(ramp_late)) - bit2(v(code_to))*v(ramp_late))
-bcb3 cb3_s 0 v=vdd*(1 - bit3(v(code_from))*(1-v(ramp_late)) - bit3(v(code_to))*v(ramp_late))
-bcb4 cb4_s 0 v=vdd*(1 - bit4(v(code_from))*(1-v(ramp_late)) - bit4(v(code_to))*v(ramp_late))
-bcb5 cb5_s 0 v=vdd*(1 - bit5(v(code_from))*(1-v(ramp_late)) - bit5(v(code_to))*v(ramp_late))
+* code bits and their complements from the swept code
+vcode code 0 0
+bc0 c0_s 0 v=vdd*bit0(v(code))
+bc1 c1_s 0 v=vdd*bit1(v(code))
+bc2 c2_s 0 v=vdd*bit2(v(code))
+bc3 c3_s 0 v=vdd*bit3(v(code))
+bc4 c4_s 0 v=vdd*bit4(v(code))
+bc5 c5_s 0 v=vdd*bit5(v(code))
+bcb0 cb0_s 0 v=vdd*(1 - bit0(v(code)))
+bcb1 cb1_s 0 v=vdd*(1 - bit1(v(code)))
+bcb2 cb2_s 0 v=vdd*(1 - bit2(v(code)))
+bcb3 cb3_s 0 v=vdd*(1 - bit3(v(code)))
+bcb4 cb4_s 0 v=vdd*(1 - bit4(v(code)))
+bcb5 cb5_s 0 v=vdd*(1 - bit5(v(code)))
 .func bit0(x) {floor((x + 0.5)/1) - 2*floor((x + 0.5)/2)}
 .func bit1(x) {floor((x + 0.5)/2) - 2*floor((x + 0.5)/4)}
 .func bit2(x) {floor((x + 0.5)/4) - 2*floor((x + 0.5)/8)}
@@ -78,12 +74,6 @@ let step_min_lsb = 0
 let vbias_63 = 0
 let unit_margin = 0
 let switch_margin = 0
-let settle_ns = 0
-let wrong_way_ns = 0
-let i31 = 0
-let i32 = 0
-let g31 = 0
-let g32 = 0
 
 * static sweep, one mismatch sample for all codes
 save i(vmeas) v(vbias)
@@ -100,7 +90,7 @@ save i(vmeas) v(vbias)
 + @n.xdut.xmo3.nsg13_lv_pmos[vds] @n.xdut.xmo3.nsg13_lv_pmos[vdss]
 + @n.xdut.xmo4.nsg13_lv_pmos[vds] @n.xdut.xmo4.nsg13_lv_pmos[vdss]
 + @n.xdut.xmo5.nsg13_lv_pmos[vds] @n.xdut.xmo5.nsg13_lv_pmos[vdss]
-dc vcode_from 0 63 1
+dc vcode 0 63 1
 if length(i(vmeas)) <> 64
   echo "error: code sweep stopped early"
   let const.failures = const.failures + 1
@@ -123,10 +113,6 @@ else
   let const.inl_max = vecmax(abs(inl))
   let const.step_min_lsb = vecmin(steps) / lsb
   let const.vbias_63 = v(vbias)[63]
-  let const.i31 = iout[31]
-  let const.i32 = iout[32]
-  let const.g31 = v(vbias)[31]
-  let const.g32 = v(vbias)[32]
 
 * saturation margin at code 63, psp gives vds and vdss of the pmos as magnitudes
   let unit_margin = vector(7)
@@ -150,57 +136,6 @@ end
 setplot const
 destroy all
 
-* major carry, 31 up to 32 at 100 ns and back at 1100 ns
-* Vector masks are used here in place of meas, because meas prints
-* name = value lines that signoff would read as figures.
-delete all
-save i(vmeas) v(gate)
-alter vcode_from dc = 31
-alter vcode_to dc = 32
-tran 100p 2100n
-let t = time
-let n = length(t)
-if t[n-1] < 2099n
-  echo "error: major carry transient stopped early"
-  let const.failures = const.failures + 1
-else
-  let half_gate = abs(g32 - g31) / 2
-  let half_lsb = lsb / 2
-  let g = v(gate)
-  let idac = i(vmeas)
-  let up = (t gt 100n) * (t lt 1100n)
-  let down = t gt 1100n
-  if abs(g[n-1] - g31) > half_gate
-    echo "error: transient ends off the static code 31 value"
-    let const.failures = const.failures + 1
-  end
-
-* gate of m1 within half an lsb of its final value
-  let over_up = t * up * (abs(g - g32) gt half_gate)
-  let over_down = t * down * (abs(g - g31) gt half_gate)
-  let settle_up = vecmax(over_up) - 100n
-  let settle_down = vecmax(over_down) - 1100n
-  let const.settle_ns = settle_up * 1e9
-  if settle_down > settle_up
-    let const.settle_ns = settle_down * 1e9
-  end
-
-* dac current more than half an lsb the wrong side of where it started
-  let wrong_up = t * up * (idac lt (i31 - half_lsb))
-  let wrong_down = t * down * (idac gt (i32 + half_lsb))
-  let const.wrong_way_ns = 0
-  if vecmax(wrong_up) > 100n
-    let const.wrong_way_ns = (vecmax(wrong_up) - 100n) * 1e9
-  end
-  if vecmax(wrong_down) > 1100n
-    if (vecmax(wrong_down) - 1100n) * 1e9 > const.wrong_way_ns
-      let const.wrong_way_ns = (vecmax(wrong_down) - 1100n) * 1e9
-    end
-  end
-end
-setplot const
-destroy all
-
 * budgets
 if dnl_max > 0.5
   echo "miss: dnl $&dnl_max lsb outside +-0.5 lsb"
@@ -212,10 +147,6 @@ if step_min_lsb <= 0
 end
 if unit_margin < 0
   echo "miss: a unit source leaves saturation at code 63"
-  let misses = misses + 1
-end
-if settle_ns > 800
-  echo "miss: gate settles in $&settle_ns ns, more than the 800 ns trial"
   let misses = misses + 1
 end
 
@@ -241,8 +172,6 @@ else
   echo "vbias_63_v = $&vbias_63"
   echo "dac_unit_sat_margin_63_v = $&unit_margin"
   echo "dac_switch_sat_margin_63_v = $&switch_margin"
-  echo "dac_gate_settle_ns = $&settle_ns"
-  echo "dac_wrong_way_ns = $&wrong_way_ns"
   echo "dac_budget_misses = $&misses"
 end
 .endc

@@ -25,8 +25,8 @@ BITS = 6
 CODES = 2 ** BITS
 RESET_CODE = 2 ** (BITS - 1)
 MAX_CYCLES = 80
-SETTLE_CYCLES = 8
-HOLD_CYCLES = 8
+SETTLE_CYCLES = 4
+HOLD_CYCLES = 4
 
 # every reset edge lies in the middle of a clock low phase
 PERIOD_S = 100e-9

@@ -14,13 +14,13 @@ REPLICAS = ("ma", "mb", "mac", "mbc")
 
 # gm_sensor is not drawn, so its devices keep their schematic names
 LOAD_SWITCHES = [f"{side}_{index}" for side in ("xsta", "xstb") for index in range(1, 9)]
-SUPPLY_PMOS = [*LOAD_SWITCHES, "xmpr_1", "xmpr_2", "xmps", "xmpk", "xpur"]
+SUPPLY_PMOS = [*LOAD_SWITCHES, "xmpr", "xmps", "xmpk", "xpur"]
 
 FIGURES = (
     "trimmed_code", "node_a_v", "node_b_v",
     "vds_minus_vdsat_ma_v", "vds_minus_vdsat_mb_v", "vds_minus_vdsat_mac_v", "vds_minus_vdsat_mbc_v",
     "replica_drain_offset_mv", "istep_ua", "istep_source_ua", "istep_sink_ua", "icmp_ua",
-    "icmp_over_istep", "step_mv", "mv_per_lsb", "m1_gm_ms", "m1_gm_below_ms", "m1_gm_interpolated_ms",
+    "icmp_over_istep", "step_mv", "mv_per_lsb", "m1_gm_ms",
     "vds_minus_vdsat_min_63_v", "node_a_63_v", "sensor_off_ua", "vbias_step_mv",
 )
 
@@ -48,10 +48,10 @@ def total(name, devices, parameter):
     return [f"let {name} = 0", *(f"let {name} = {name} + {device}[{parameter}]" for device in devices)]
 
 
-def search():
+def search(devices):
     lines = ["set failed = 0", "alterparam sense = 1"]
     lines += at_code(0) + difference("diff_low")
-    lines += at_code(63) + difference("diff_high")
+    lines += at_code(63) + top_of_range(devices) + difference("diff_high")
     lines += [
         "if diff_low > 0", 'echo "error: node a is above node b at code 0, no crossing"', "set failed = 1", "end",
         "if diff_high <= 0", 'echo "error: node a stays below node b at code 63, no crossing"', "set failed = 1",
@@ -64,27 +64,21 @@ def search():
     lines += at_code("$&middle") + difference("diff_middle")
     lines += ["if diff_middle > 0", "let high = middle", "else", "let low = middle",
               "let diff_below = diff_middle", "end", "end", "end"]
-    lines += ["let trimmed = high", "let below = high - 1",
+    lines += ["let trimmed = high",
               "if trimmed >= 63", 'echo "error: trim ends on code 63"', "set failed = 1", "end",
               "if trimmed <= 1", 'echo "error: trim ends at the bottom of the code range"', "set failed = 1", "end"]
     return lines
 
 
 def crossing(devices):
-    # m1 one code below, for the gm interpolated to the zero of the difference
-    lines = at_code("$&below") + total("m1_gm_below", devices["m1"], "gm")
-    lines += ['set gm_below_text = "$&m1_gm_below"', 'set diff_below_text = "$&diff_below"']
-
-    lines += at_code("$&trimmed")
+    lines = ['set diff_below_text = "$&diff_below"'] + at_code("$&trimmed")
     lines += ["let diff = v(xdut.node_a) - v(xdut.node_b)", "let diff_below = $diff_below_text",
-              "let m1_gm_below = $gm_below_text", "let mv_per_lsb = (diff - diff_below) * 1e3"]
+              "let mv_per_lsb = (diff - diff_below) * 1e3"]
     for role in REPLICAS:
         lines += worst_margin(f"worst_{role}", devices[role])
     lines += total("m1_gm", devices["m1"], "gm")
     lines += [
         "let m1_gm_ms = m1_gm * 1e3",
-        "let m1_gm_below_ms = m1_gm_below * 1e3",
-        "let m1_gm_interpolated_ms = (m1_gm_below + (m1_gm - m1_gm_below) * diff_below / (diff_below - diff)) * 1e3",
         "let offset_a = abs(v(xdut.xcore.da) - v(xdut.xcore.d1))",
         "let offset_b = abs(v(xdut.xcore.db) - v(xdut.xcore.d1))",
         "let replica_drain_offset_mv = offset_a * 1e3",
@@ -108,14 +102,12 @@ def crossing(devices):
     lines += [f"echo vds_minus_vdsat_{role}_v = $&worst_{role}" for role in REPLICAS]
     lines += [f"echo {name} = $&{name}" for name in (
         "node_a_v", "node_b_v", "replica_drain_offset_mv", "istep_ua", "istep_source_ua", "istep_sink_ua",
-        "icmp_ua", "icmp_over_istep", "step_mv", "mv_per_lsb", "m1_gm_ms", "m1_gm_below_ms",
-        "m1_gm_interpolated_ms")]
+        "icmp_ua", "icmp_over_istep", "step_mv", "mv_per_lsb", "m1_gm_ms")]
     return lines
 
 
 def top_of_range(devices):
-    lines = at_code(63)
-    lines += worst_margin("worst", [device for role in REPLICAS for device in devices[role]])
+    lines = worst_margin("worst", [device for role in REPLICAS for device in devices[role]])
     lines += ["let node_a_63_v = v(xdut.node_a)",
               "echo vds_minus_vdsat_min_63_v = $&worst", "echo node_a_63_v = $&node_a_63_v"]
     return lines
@@ -148,8 +140,8 @@ def powered_down():
 
 
 def control(devices):
-    lines = ["set num_threads=1", *search(), "if $failed = 0"]
-    lines += crossing(devices) + top_of_range(devices) + powered_down()
+    lines = ["set num_threads=1", *search(devices), "if $failed = 0"]
+    lines += crossing(devices) + powered_down()
     return lines + ["end"]
 
 

@@ -8,12 +8,10 @@
 * fingers for istep and 66 iref fingers, 50 x istep, for icmp.
 
 * local pmos reference, 2 x iref
-XMNR_1 nr vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 ; one iref diode finger, like every xmni finger
-XMNR_2 nr vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 ; second copy halves the reference mismatch
+XMNR nr vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 ; two iref diode fingers like xmni's, one instance draws the threshold of their summed area
 XSWR_1 vpl sense_en nsw vss sg13_lv_nmos w=32u l=0.13u ng=8 ; about 10 mV at 2 x iref
 XSWR_2 nsw sense_en nr vss sg13_lv_nmos w=32u l=0.13u ng=8 ; stacked to cut the off leakage at 125 c
-XMPR_1 vpl vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=25 ; 25 fingers an iref at 64 um, the density that sets nr for xmnc; 8 um length keeps the copies within 0.3% over their drain swing
-XMPR_2 vpl vpl vdd vdd sg13_lv_pmos w=64u l=8u ng=25 ; same as xmpr_1
+XMPR vpl vpl vdd vdd sg13_lv_pmos w=128u l=8u ng=50 ; 25 fingers of 2.56 um an iref, the density that sets nr for xmnc; 8 um length keeps the copies within 0.3% over their drain swing
 XPUR vpl sense_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds the copies off, no current when on
 
 * istep source
@@ -62,6 +60,13 @@ XRB tb drain_b vss rsil w=20u l=24u ; same as xra
 * node_a and drain_a are separate top-level nets; the straps carry only the comparator input current
 XLA drain_a node_a vss rsil w=1u l=1u ; minimum strap
 XLB drain_b node_b vss rsil w=1u l=1u ; same as xla
+
+* iref line charge balance
+* When the sensor powers down, the drain of xmni collapses and its channel takes about 0.4 pC from
+* the iref line, which then dips by 65 mV and recovers with a 160 ns time constant at 125 c, so the
+* dac current moves for over a microsecond. Xmnx loses an equal channel charge on the same edge,
+* because its source and drain rise with sense_enb, and gives it back when the sensor powers up.
+XMNX sense_enb vbn sense_enb vss sg13_lv_nmos w=96u l=4u ng=24 ; a third of xmni's gate area balances the iref line within 0.3 mV at ss_hot_rlow
 
 * comparator input filter
 * The strongarm's clock edge kicks node a and node b unequally, because drain_a also carries the icmp

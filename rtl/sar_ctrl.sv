@@ -1,7 +1,7 @@
 module sar_ctrl #(
   parameter int WIDTH = 6,
-  parameter int SETTLE_CYCLES = 8,
-  parameter int HOLD_CYCLES = 8
+  parameter int SETTLE_CYCLES = 4,
+  parameter int HOLD_CYCLES = 4
 ) (
   input  logic             clk,
   input  logic             rst_n,

@@ -3,7 +3,7 @@
 module tb_reset;
 
   localparam int WIDTH = 6;
-  localparam int SEARCH_CYCLES = 59;
+  localparam int SEARCH_CYCLES = 31;
   localparam int THRESHOLD = 37;
   localparam logic [WIDTH-1:0] RESET_CODE = 6'b100000;
   localparam realtime PERIOD = 100ns;
@@ -82,7 +82,7 @@ module tb_reset;
     #1ns sample("reset after done", 1'b1, 1'b0);
     @(negedge clk);
     #(PERIOD / 4) rst_n = 1'b1;
-    repeat (30) begin
+    repeat (SEARCH_CYCLES / 2) begin
       @(negedge clk);
       sample("interrupted search", 1'b0, 1'b0);
     end

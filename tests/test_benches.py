@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import calibration, common, drift, retrim
+from benches import calibration, common, drift, logic, retrim
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -120,6 +120,7 @@ def test_calibration_timeline():
     phase = (calibration.RELEASE_S - calibration.CLOCK_S) % period
     assert phase == pytest.approx(0.75 * period)
     assert calibration.CLOCK_S >= calibration.RAMP_S
+    assert calibration.CYCLES == 3 + logic.SETTLE_CYCLES + 6 * logic.HOLD_CYCLES
     assert calibration.DONE_S < calibration.IDLE_WINDOWS[0][0] <= calibration.TONE_S - 2 * period
     assert calibration.IDLE_WINDOWS[1][1] == calibration.TONE_S
     assert calibration.WINDOW_S[1] <= calibration.STOP_S

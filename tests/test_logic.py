@@ -110,7 +110,7 @@ def test_controller_load_failure():
 class Search:
     """Logic waveforms on a 0.5 ns grid for a release at logic.RELEASE_S."""
 
-    def __init__(self, final=21, done_edge=59, sense_edge=3, first_edge=19, sense_fall=0.0, sense_en=True,
+    def __init__(self, final=21, done_edge=31, sense_edge=3, first_edge=11, sense_fall=0.0, sense_en=True,
                  done=True, stop=None):
         self.time = np.arange(0, (stop or logic.SEARCHES[0][1] + 50e-9) + 0.25e-9, 0.5e-9)
         phase = np.mod(self.time - logic.CLOCK_S, logic.PERIOD_S)
@@ -136,12 +136,12 @@ class Search:
 
 
 def test_search_clean():
-    assert Search().check() == ([], 59, 21)
+    assert Search().check() == ([], 31, 21)
 
 
 def test_search_wrong_code():
     problems, cycles, code = Search(final=22).check()
-    assert (cycles, code) == (59, 22)
+    assert (cycles, code) == (31, 22)
     assert problems == ["the search ended on code 22, not on 21"]
 
 
@@ -155,7 +155,7 @@ def test_search_cycles():
 
 def test_search_sense_en_late():
     problems, _, _ = Search(sense_edge=4).check()
-    assert problems == ["sense_en rose 15 cycles before the first decision, fewer than 16"]
+    assert problems == ["sense_en rose 7 cycles before the first decision, fewer than 8"]
 
 
 def test_search_code_still():

@@ -67,7 +67,7 @@ def test_control_reads_every_device():
             # once at the crossing and once at code 63
             assert text.count(f"abs({device}[vds]) - {device}[vdss]") == 2
     for device in devices["m1"]:
-        assert text.count(f"{device}[gm]") == 2
+        assert text.count(f"{device}[gm]") == 1
     assert "xdut.xcore.xma_" not in text
     blocks = [line for line in lines if line.startswith(("if ", "while "))]
     assert len(blocks) == lines.count("end")
