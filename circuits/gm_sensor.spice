@@ -62,8 +62,8 @@ XLA drain_a node_a vss rsil w=1u l=1u ; minimum strap
 XLB drain_b node_b vss rsil w=1u l=1u ; same as xla
 
 * iref line charge balance
-* When the sensor powers down, the drain of xmni collapses and its channel takes about 0.4 pC from
-* the iref line, which then dips by 65 mV and recovers with a 160 ns time constant at 125 c, so the
+* When the sensor powers down, the drain of xmni collapses and its channel draws charge from the
+* iref line, which dips by 65 mV and recovers with a 160 ns time constant at ss_hot_rlow, so the
 * dac current moves for over a microsecond. Xmnx loses an equal channel charge on the same edge,
 * because its source and drain rise with sense_enb, and gives it back when the sensor powers up.
 XMNX sense_enb vbn sense_enb vss sg13_lv_nmos w=96u l=4u ng=24 ; a third of xmni's gate area balances the iref line within 0.3 mV at ss_hot_rlow
