@@ -9,6 +9,6 @@ xdac dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcodeb0 dcodeb1 dcodeb2 dcodeb3 d
 + vbp vbias vdd vss dac6
 xcore gate src drain vcas vbias gate_a gate_b drain_a drain_b vss lna_core
 xsen vbias gate_a gate_b drain_a drain_b node_a node_b iref sen senb vdd vss gm_sensor
-xcmp node_a node_b clk_cmp cmp_raw vdd vss strongarm
+xcmp node_a node_b clk_cmp cmp_raw iref vdd vss strongarm
 xpas rfin gate src drain rfout vcas vbias vdd vss lna_passives
 .ends narrowgm
