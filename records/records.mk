@@ -24,10 +24,15 @@ records/crossings.md: $(LOCKED_CORNERS:%=build/crossings/%.txt) $(CROSSING_CORNE
 	mv $@.part $@
 
 # the record is kept when a row misses, and make still reports the miss
+# The static crossing runs at tt; the crossing through the clocked comparator also runs at
+# ss_hot_rlow, where the comparator's offset is largest.
 records/sensor_mismatch.txt: $(RECORD_INPUTS) | requirements
 	signoff sim $(RECORDS) sensor_transfer --corner tt --samples 30 -j 3 \
 		--out build/sensor_mismatch > $@.part 2>&1; \
-	status=$$?; mv $@.part $@; exit $$status
+	static=$$?; \
+	signoff sim $(RECORDS) sensed_gm --corner tt,ss_hot_rlow --samples 30 -j 3 \
+		--out build/sensed_gm_mismatch >> $@.part 2>&1; \
+	clocked=$$?; mv $@.part $@; test $$static -eq 0 -a $$clocked -eq 0
 
 build/retrim_pairings/%.txt: $(RECORD_INPUTS) | requirements
 	mkdir -p build/retrim_pairings

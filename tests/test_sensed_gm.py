@@ -1,0 +1,87 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from benches import common, drift, sensed_gm, sensor_transfer
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def instances(path, name):
+    text = drift.netlist_text(path)
+    lines = drift.netlist_lines(text[text.index(f".subckt {name} "):])
+    body = lines[1:lines.index(f".ends {name}")]
+    return {line.split()[0]: line.split()[1:] for line in body}
+
+
+def figures(**changes):
+    values = {"trip_below_mv": 0.3, "trip_above_mv": -0.9, "m1_gm_below_ms": 50.0,
+              "m1_gm_above_ms": 52.0, "vbn_kick_mv": 0.01}
+    values.update(changes)
+    return values
+
+
+def test_probe_top_wired_as_the_top():
+    top = instances(ROOT / "circuits" / "narrowgm.spice", "narrowgm")
+    probe = instances(ROOT / "benches" / "tb_sensed_gm.sp", "narrowgm_probe")
+    assert probe.pop("vprobe") == ["node_a_probe", "node_a", "dc", "{vtrip}"]
+    assert probe.pop("xcmp") == ["node_a_probe"] + top.pop("xcmp")[1:]
+    assert probe == top
+
+
+def test_control_keeps_its_vectors_and_reads_every_m1_device():
+    devices = drift.core_devices(CASES / "sensor_core_extracted.spice", sensor_transfer.ROLES)
+    lines = sensed_gm.control(devices, 0.6)
+    first_analysis = next(index for index, line in enumerate(lines) if line.startswith("tran"))
+    made_first = {line.split()[1] for line in lines[:first_analysis] if line.startswith("let ")}
+    assert {"low", "high", "middle", "trip_below", "trip_above", "gm_below", "gm_above"} <= made_first
+
+    text = "\n".join(lines)
+    for device in devices["m1"]:
+        assert text.count(f"{device}[gm]") == 2
+    assert text.count("alterparam vtrip = $&middle") == 2
+    blocks = [line for line in lines if line.startswith(("if ", "while ", "repeat "))]
+    assert len(blocks) == lines.count("end")
+
+
+def test_interpolation_at_the_trip():
+    gm, fraction = sensed_gm.interpolate(figures())
+    assert fraction == pytest.approx(0.25)
+    assert gm == pytest.approx(50.5)
+
+
+@pytest.mark.parametrize("below, above", [(0.3, 0.1), (-0.2, -0.9), (0.0, -0.9)])
+def test_trips_that_do_not_bracket_fail(below, above):
+    with pytest.raises(common.BenchError, match="do not bracket"):
+        sensed_gm.interpolate(figures(trip_below_mv=below, trip_above_mv=above))
+
+
+def test_trip_at_the_edge_of_the_search_fails():
+    with pytest.raises(common.BenchError, match="edge"):
+        sensed_gm.interpolate(figures(trip_below_mv=3.9922, trip_above_mv=-0.9))
+
+
+def test_figure_missing_fails():
+    log = "\n".join(f"{name} = 1.5" for name in sensed_gm.FIGURES)
+    assert sensed_gm.read_figures(log)["vbn_kick_mv"] == 1.5
+    with pytest.raises(common.BenchError, match="no trip_above_mv"):
+        sensed_gm.read_figures(log.replace("trip_above_mv = 1.5", ""))
+
+
+def test_offset_bench_prints_every_figure_its_rows_read():
+    deck = (ROOT / "benches" / "strongarm_offset.sp").read_text()
+    limits = tomllib.loads((ROOT / "signoff" / "narrowgm.limits.toml").read_text())
+    corners = {corner["name"] for corner in limits["corner"]}
+    rows = [row for row in tomllib.loads((ROOT / "signoff" / "narrowgm.toml").read_text())["spec"]
+            if row["figure"].startswith("strongarm_offset.")]
+    offset_rows = [row for row in rows if row.get("statistic") == "sigma"]
+    assert len(offset_rows) == 6
+    for row in rows:
+        name = row["figure"].split(".", 1)[1]
+        assert re.search(rf'^\s*echo "{name} = ', deck, flags=re.M), name
+        assert set(row.get("corners", corners)) <= corners
+    for row in offset_rows:
+        assert row["samples"] == 10 and len(row["corners"]) == 1 and row["reason"]
