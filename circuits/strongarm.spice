@@ -5,7 +5,7 @@
 * would land on the iref line that also sets icmp. The gate line is filtered so that the line
 * sees only a slow share of it.
 XRF vbn tail_gate vss rhigh w=0.5u l=180u ; 0.49 Mohm, 6 us with xcf, far longer than a trial
-XCF tail_gate vss cap_cmim w=90u l=90u ; 12 pf holds the tail gates within about 10 mV at the edges
+XCF tail_gate vss cap_cmim w=90u l=90u ; 12 pf holds the tail gates within 4 mV at the clock edge
 
 * first preamp
 * The inputs sit within 0.17 V of vdd, so a latch input pair leaves saturation
@@ -16,7 +16,7 @@ XCF tail_gate vss cap_cmim w=90u l=90u ; 12 pf holds the tail gates within about
 XM1 pre_a inp tail_a vss sg13_lv_nmos w=512u l=2u ng=128 ; 1024 um2 for 0.17 mV pair sigma, wide for weak inversion
 XM2 pre_b inn tail_a vss sg13_lv_nmos w=512u l=2u ng=128 ; same as xm1
 XT1 tail_a tail_gate foot_a vss sg13_lv_nmos w=8u l=1u ng=2 ; about 6 iref, short to keep the gate charge small
-XS1 foot_a clk vss vss sg13_hv_nmos w=80u l=0.45u ng=16 ; about 30 mV at 6 iref and 1.08 V
+XS1 foot_a clk vss vss sg13_hv_nmos w=80u l=0.45u ng=16 ; 13 mV at 6 iref at ss_hot_rlow
 XR1 vdd pre_a vss rppd w=8u l=80u ; 2.6 kohm, 0.16 V drop leaves xm1 saturated up to vdd - 0.065 V except at ff_hot_rhigh; large for 0.05 mV of load offset
 XR2 vdd pre_b vss rppd w=8u l=80u ; same as xr1
 
@@ -24,7 +24,7 @@ XR2 vdd pre_b vss rppd w=8u l=80u ; same as xr1
 XM3 sec_a pre_b tail_b vss sg13_lv_nmos w=256u l=1u ng=64 ; 256 um2, divided by the first gain of 2.3 to 3.5
 XM4 sec_b pre_a tail_b vss sg13_lv_nmos w=256u l=1u ng=64 ; same as xm3
 XT2 tail_b tail_gate foot_b vss sg13_lv_nmos w=8u l=1u ng=2 ; same as xt1
-XS2 foot_b clk vss vss sg13_hv_nmos w=40u l=0.45u ng=8 ; about 60 mV at 6 iref
+XS2 foot_b clk vss vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 25 mV at 6 iref at ss_hot_rlow
 XR3 vdd sec_a vss rppd w=4u l=51u ; 3.3 kohm, 0.19 V drop, the room the first drop leaves
 XR4 vdd sec_b vss rppd w=4u l=51u ; same as xr3
 
@@ -49,10 +49,10 @@ XM7 drain_a third_b latch_tail vss sg13_lv_nmos w=32u l=1u ng=8 ; 32 um2, wide f
 XM8 drain_b third_a latch_tail vss sg13_lv_nmos w=32u l=1u ng=8 ; same as xm7
 XCN1 drain_a third_a cap_cmim w=4.5u l=4.5u ; about the gate-drain charge of xm8, so a drain step kicks both third nodes alike
 XCN2 drain_b third_b cap_cmim w=4.5u l=4.5u ; same as xcn1
-XM9 latch_tail latch_clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; limits the integration current, so the latch nodes pause above the set threshold
+XM9 latch_tail latch_clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; narrow to limit the integration current, which keeps the latch nodes' pause above the set threshold at ss_cold_rlow
 XM10 latch_a latch_b drain_a vss sg13_lv_nmos w=16u l=0.5u ng=1 ; 8 um2, the largest latch share of the offset
 XM11 latch_b latch_a drain_b vss sg13_lv_nmos w=16u l=0.5u ng=1 ; same as xm10
-XM12 latch_a latch_b vdd vdd sg13_lv_pmos w=32u l=0.5u ng=1 ; twice xm10, puts the metastable level above the set threshold
+XM12 latch_a latch_b vdd vdd sg13_lv_pmos w=32u l=0.5u ng=1 ; twice xm10, 16 um2 for its share of the offset
 XM13 latch_b latch_a vdd vdd sg13_lv_pmos w=32u l=0.5u ng=1 ; same as xm12
 
 * precharge while latch_clk is low
@@ -64,7 +64,7 @@ XM17 drain_b latch_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; same as xm16
 * latch output inverters
 * Their threshold sits well below the level where both latch nodes pause near
 * metastability, so set and clear are never high together and out does not glitch.
-XM18 set latch_a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; strong pull-down for a low threshold, since the wider latch pauses lower
+XM18 set latch_a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; strong pull-down for a low threshold
 XM19 set latch_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak, drives only two nor inputs
 XM20 clear latch_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; same as xm18
 XM21 clear latch_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; same as xm19
