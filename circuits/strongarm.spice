@@ -4,7 +4,7 @@
 * The tail mirrors swing between off and saturation with the clock, and the charge they trade
 * would land on the iref line that also sets icmp. The gate line is filtered so that the line
 * sees only a slow share of it.
-XRF vbn tail_gate vss rhigh w=0.5u l=180u ; 0.49 Mohm, 6 us with xcf, far longer than a trial
+XRF vbn tail_gate vss rhigh w=0.5u l=7.4u ; 20 kohm, 240 ns with xcf, settled before the first trial of a power-up
 XCF tail_gate vss cap_cmim w=90u l=90u ; 12 pf holds the tail gates within 4 mV at the clock edge
 
 * first preamp
