@@ -1,6 +1,8 @@
 # record runs outside CI, three corners at once with make -j3
 
 RECORDS := records/crossings.toml
+# parallel runs of a mismatch record
+RECORD_JOBS ?= 3
 LOCKED_CORNERS := tt ss_hot_rlow ss_cold_rlow ff_cold_rhigh ff_hot_rhigh
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(\(ss\|ff\)_.*_[hl]v\)"$$/\1/p' $(RECORDS))
 CROSSING_BENCHES := sparam sensor_transfer dac_dnl strongarm_offset
@@ -27,10 +29,10 @@ records/crossings.md: $(LOCKED_CORNERS:%=build/crossings/%.txt) $(CROSSING_CORNE
 # The static crossing runs at tt; the crossing through the clocked comparator also runs at
 # ss_hot_rlow, where the comparator's offset is largest.
 records/sensor_mismatch.txt: $(RECORD_INPUTS) | requirements
-	signoff sim $(RECORDS) sensor_transfer --corner tt --samples 30 -j 3 \
+	signoff sim $(RECORDS) sensor_transfer --corner tt --samples 30 -j $(RECORD_JOBS) \
 		--out build/sensor_mismatch > $@.part 2>&1; \
 	static=$$?; \
-	signoff sim $(RECORDS) sensed_gm --corner tt,ss_hot_rlow --samples 30 -j 3 \
+	signoff sim $(RECORDS) sensed_gm --corner tt,ss_hot_rlow --samples 30 -j $(RECORD_JOBS) \
 		--out build/sensed_gm_mismatch >> $@.part 2>&1; \
 	clocked=$$?; mv $@.part $@; test $$static -eq 0 -a $$clocked -eq 0
 
