@@ -40,8 +40,8 @@ rc5 c5_s c5 100
 vsen sen_s 0 {sense*vsup}
 rsen sen_s sen 100
 
-* 10 MHz clock, first high phase from 1.5 ns to 51 ns
-vclk clk_s 0 pulse(0 {vsup} 1n 0.5n 0.5n 49.5n 100n)
+* 10 MHz clock, first high phase from 0.7 ns to 50.2 ns
+vclk clk_s 0 pulse(0 {vsup} 0.2n 0.5n 0.5n 49.5n 100n)
 rclk clk_s clk 100
 
 * rf ports
@@ -51,6 +51,6 @@ v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen clk cmp narrowgm_probe
 
 * The comparator's output latch is bistable and its operating point can fail to converge
-* unseeded; the first clock edge at 1.5 ns overwrites the seeded state.
+* unseeded; the first clock edge at 0.7 ns overwrites the seeded state.
 .nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={vsup}
 ccmp cmp 0 5f
