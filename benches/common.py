@@ -155,6 +155,17 @@ def sar_control(half, alters=(), bits=6, label="trimmed"):
     ]
 
 
+def printed_figures(log, names, run):
+    """The last value printed as 'name = value' for each name, failing on any that is missing."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", log, flags=re.M)
+        if not found:
+            raise BenchError(f"the {run} run printed no {name}")
+        figures[name] = float(found[-1])
+    return figures
+
+
 def trimmed_code(log, label="trimmed"):
     found = re.findall(rf"^{label}\s+([0-9.eE+-]+)", log, flags=re.M)
     if not found:

@@ -1,5 +1,3 @@
-import re
-
 from benches import common, drift, sensor_transfer
 
 # A trip searched over this range at this many steps is found to 16 uV, under 2% of an LSB.
@@ -64,13 +62,7 @@ def control(devices, half):
 
 
 def read_figures(log):
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log, flags=re.M)
-        if not found:
-            raise common.BenchError(f"the sensed gm run printed no {name}")
-        figures[name] = float(found[-1])
-    return figures
+    return common.printed_figures(log, FIGURES, "sensed gm")
 
 
 def interpolate(figures):

@@ -1,5 +1,3 @@
-import re
-
 from benches import common, drift
 
 # role: gate net, and a drain or source net where the gate alone is ambiguous
@@ -146,13 +144,7 @@ def control(devices):
 
 
 def read_figures(log):
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log, flags=re.M)
-        if not found:
-            raise common.BenchError(f"the sensor run printed no {name}")
-        figures[name] = float(found[-1])
-    return figures
+    return common.printed_figures(log, FIGURES, "sensor")
 
 
 def run():
