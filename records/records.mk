@@ -21,9 +21,10 @@ build/crossings/%.txt: $(RECORD_INPUTS) | requirements
 		--out build/crossings/$* > $@.part 2>&1 || true
 	mv $@.part $@
 
+# a run that gave no figures is kept in the table, and make still reports it
 records/crossings.md: $(LOCKED_CORNERS:%=build/crossings/%.txt) $(CROSSING_CORNERS:%=build/crossings/%.txt)
-	$(PYTHON) records/tabulate.py build/crossings $(LOCKED_CORNERS) $(CROSSING_CORNERS) > $@.part
-	mv $@.part $@
+	$(PYTHON) records/tabulate.py build/crossings $(LOCKED_CORNERS) $(CROSSING_CORNERS) > $@.part; \
+	status=$$?; mv $@.part $@; exit $$status
 
 # the record is kept when a row misses, and make still reports the miss
 # The static crossing runs at tt; the crossing through the clocked comparator also runs at
