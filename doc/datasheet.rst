@@ -130,8 +130,8 @@ Power-up and calibration
 
 The supply ramps with rst_n low. rst_n may be released at any time after
 vdd has settled. The release passes a two-flop synchroniser, then the
-controller raises sense_en, waits 8 cycles for the mirror and sensor to
-settle, and tries each bit from the MSB down for 8 cycles, keeping it when
+controller raises sense_en, waits 4 cycles for the mirror and sensor to
+settle, and tries each bit from the MSB down for 4 cycles, keeping it when
 cmp is low. It then drops sense_en and raises done.
 
 .. list-table::
@@ -142,17 +142,17 @@ cmp is low. It then drops sense_en and raises done.
    * - release synchronised, sense_en raised
      - 3
    * - settling
-     - 8
+     - 4
    * - six trials
-     - 48
+     - 24
    * - done raised, sense_en dropped
-     - 59 (5.9 us at 10 MHz)
+     - 31 (3.1 us at 10 MHz)
 
 The bias settles through Rbias and Cdc after done. The calibration bench
-starts its 1.5 GHz tone 1 us after done, when the supply current of two
-successive clock periods differs by less than 0.5% (at most 0.40%, at
-ss_hot_rlow). A search that ends on code 0 or 63 shows that the target
-lies outside the DAC range; every corner trims to code 9 to 44.
+starts its 1.5 GHz tone 0.6 us after done, when the supply current of two
+successive clock periods differs by less than 0.5% (at most 0.077%, at
+ff_hot_rhigh). A search that ends on code 0 or 63 shows that the target
+lies outside the DAC range; every corner trims to code 9 to 43.
 
 Re-trim
 -------
@@ -167,7 +167,7 @@ Characteristics
 ---------------
 
 Unless a row says otherwise, the figures are from ``signoff run
-signoff/narrowgm.toml`` in the clean-clone CI run of commit 48b4706,
+signoff/narrowgm.toml`` in the clean-clone CI run of commit e06b84b,
 whose circuits, benches and core are those of this release, on the
 **extracted core**: lna_core is Magic's capacitance
 extraction of the drawn core, one device a finger, and every other block
@@ -225,47 +225,47 @@ Verilog-A model, fitted at each corner in the same run.
      - ff_cold_rhigh
      - ff_hot_rhigh
    * - trimmed code
-     - 21
-     - 44
+     - 20
+     - 43
      - 33
      - 9
-     - 17
+     - 16
    * - S21 at 1.5 GHz (dB), at least 12
-     - 14.22
-     - 14.61
-     - 14.27
-     - 13.58
-     - 13.96
+     - 14.10
+     - 14.50
+     - 14.33
+     - 13.63
+     - 13.76
    * - S21 with the code fixed at 20 (dB)
      - 14.10
-     - 12.46
-     - 12.81
-     - 15.25
-     - 14.32
+     - 12.41
+     - 12.88
+     - 15.30
+     - 14.25
    * - NF at 1.5 GHz, 290 K source (dB), at most 4.0
-     - 1.84
-     - 2.27
-     - 1.47
-     - 1.53
-     - 2.31
+     - 1.81
+     - 2.23
+     - 1.43
+     - 1.49
+     - 2.29
    * - S11 at 1.5 GHz (dB), at most -7
-     - -27.7
-     - -22.0
-     - -23.9
-     - -36.0
-     - -33.5
+     - -29.4
+     - -23.4
+     - -25.5
+     - -31.3
+     - -34.3
    * - least Rollet K, 0.1 to 10 GHz, above 1
-     - 5.64
-     - 5.51
-     - 7.63
-     - 6.03
-     - 4.52
+     - 5.27
+     - 5.13
+     - 6.89
+     - 5.59
+     - 4.30
    * - calibration cycles, at most 80
-     - 59
-     - 59
-     - 59
-     - 59
-     - 59
+     - 31
+     - 31
+     - 31
+     - 31
+     - 31
    * - code against the exhaustive sweep (LSB), at most 1
      - 0
      - 0
@@ -273,26 +273,34 @@ Verilog-A model, fitted at each corner in the same run.
      - 0
      - 0
    * - tone gain after calibration (dB)
-     - 14.17
-     - 14.55
-     - 14.23
-     - 13.54
-     - 13.89
+     - 14.05
+     - 14.45
+     - 14.30
+     - 13.59
+     - 13.70
    * - sensor and comparator current, sense_en low (uA)
      - 0.003
-     - 0.129
+     - 0.125
      - 0.0001
-     - 0.002
-     - 0.864
+     - 0.003
+     - 0.816
 
-Power after calibration is 5.24 mW at tt (at most 10 mW). Over the 10
-mismatch samples at tt, the trimmed S21 lies from 14.01 to 14.43 dB with
-codes 18 to 23, every SAR code equals its sweep's code, and the search
-takes 59 cycles. With the thresholds of M1 and the
-replicas raised 60 mV at tt, the re-trimmed S21 moves by 0.05 dB, against
-3.54 dB lost on the fixed code (stretch row, at most 1 dB). Over 30
-mismatch samples at tt (``make sensor-mismatch``, outside CI) the sensed
-gm's sigma is 2.33% of its mean, against the 2.5% budget.
+Power after calibration is 5.16 mW at tt (at most 10 mW). Over the 10
+mismatch samples at tt, the trimmed S21 lies from 14.01 to 14.26 dB with
+codes 19 to 23, every SAR code equals its sweep's code, and the search
+takes 31 cycles. With the thresholds of M1 and the
+replicas raised 60 mV at tt, the re-trimmed S21 moves by 0.08 dB, against
+3.61 dB lost on the fixed code (stretch row, at most 1 dB). Over 30
+mismatch samples (``make sensor-mismatch``, outside CI), taken through
+the clocked comparator, the sensed gm's sigma is 2.24% of its mean at tt
+and 2.68% at ss_hot_rlow, against the 2.5% budget, which the hot corner
+misses with the comparator's offset.
+
+The comparator's input offset sigma over 10 mismatch samples, with its
+inputs 0.065 V and 0.165 V below vdd, is 0.232 and 0.239 mV at tt and
+0.282 and 0.286 mV at ss_cold_rlow, within 0.4 LSB of the sensor signal
+(0.45 and 0.29 mV), and 0.385 and 0.405 mV at ss_hot_rlow, above its
+0.34 mV. That row is not met and stands in ``signoff/pending``.
 
 .. list-table:: Model (``model`` bench, same run)
    :header-rows: 1
@@ -305,21 +313,21 @@ gm's sigma is 2.33% of its mean, against the 2.5% budget.
      - ff_hot_rhigh
    * - S21 error, model against transistors (dB), at most 0.5
      - 0.16
-     - 0.03
+     - 0.05
      - 0.10
      - 0.07
-     - 0.09
+     - 0.07
    * - NF, model / transistors (dB)
-     - 1.70 / 1.84
-     - 2.13 / 2.27
-     - 1.37 / 1.47
-     - 1.41 / 1.53
-     - 2.15 / 2.31
+     - 1.67 / 1.81
+     - 2.09 / 2.23
+     - 1.34 / 1.43
+     - 1.38 / 1.49
+     - 2.12 / 2.29
    * - IIP3 from the model (dBm), stretch, at least -10
-     - 0.83
-     - 9.67
-     - 8.48
-     - -2.53
+     - 0.82
+     - 10.04
+     - 7.54
+     - -2.28
      - 2.60
 
 .. list-table:: Controller (``logic`` and ``flow`` benches, same run)
@@ -334,7 +342,7 @@ gm's sigma is 2.33% of its mean, against the 2.5% budget.
    * - route violations
      - 0
    * - worst slack at 1.08 V 125 C / 1.32 V -40 C, 5% derate
-     - 0.53 ns / 0.19 ns (hold)
+     - 0.51 ns / 0.18 ns (hold)
 
 Curves
 ------
@@ -342,7 +350,8 @@ Curves
 The curves are drawn by ``doc/curves.py`` from the output folder of the
 same CI run (the Touchstone and noise files that the ``sparam`` bench
 writes at each corner, extracted core) and from the model record
-``records/model_sweep.md``.
+``records/model_sweep.md``, which was made on the core before its
+re-arrangement and not made again.
 
 .. figure:: sparam_corners.png
 
@@ -367,9 +376,11 @@ Layout
 ------
 
 The drawn core holds M1, its cascode M2, the DAC output mirror Mb and the
-replicas MA and MB with their cascodes, 97.1 um x 24.9 um. The MA and MB
-units stand around the eight M1 units in mirrored rows, so that their
-centroids coincide with M1's.
+replicas MA and MB with their cascodes, 105.1 um x 29.1 um. Every M1, MA
+and MB unit is eight fingers of 2.5 um, and the MA and MB units are
+interleaved among the twenty M1 units in two mirrored rows, so that their
+centroids lie within 0.25 um of M1's and their second moments within
+0.22% of M1's. The cascodes are drawn in 5 um fingers.
 
 .. figure:: lna_core_layout.png
 
@@ -378,8 +389,10 @@ centroids coincide with M1's.
 Verification status
 -------------------
 
-``signoff run signoff/core.toml`` and ``signoff run signoff/narrowgm.toml``
-both gave SIGNOFF PASS in the CI run named above, and only SIGNOFF PASS is
-signed off. ``signoff/pending`` lists one project budget still missed, the
-CPU time of a calibration run (718 to 855 s in that run against the plan's
-240 s), with its three attempts in ``doc/failures.rst``.
+``signoff run signoff/core.toml`` gave SIGNOFF PASS and ``signoff run
+signoff/narrowgm.toml`` SIGNOFF OPEN in the CI run named above, and only
+SIGNOFF PASS is signed off. Every locked row is met. ``signoff/pending``
+lists what is still missed: the comparator's offset sigma at ss_hot_rlow
+(two project rows), the CPU time of a calibration run (524 to 655 s in
+that run against the plan's 240 s) and that of the whole CI run, with
+their attempts in ``doc/failures.rst``.

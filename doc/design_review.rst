@@ -274,3 +274,128 @@ below. Figures are from the extracted core unless the row says otherwise.
        claims it.
      - Reading of the files against the netlists and the runs named in
        them.
+
+Review of the design with the core drawn
+----------------------------------------
+
+A third review took the signed-off design, with the core drawn and
+extracted, and worked by reading, hand calculation and operating points of
+the comparator at the corners. Figures in the fix column are from
+``signoff sim`` of the benches named, on the re-arranged core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AB3-1
+     - The preamp tails had their gates on clk, so their current followed
+       the supply (18 uA at ss_hot_rlow, 68 uA at ff_cold_rhigh against
+       38 uA at tt) and the preamp gain fell from about 21 to 4.4 at
+       ss_hot_rlow. With mismatch run only at tt, an offset sigma of
+       1.50 mV at ss_hot_rlow went unseen.
+     - hides an offset over budget
+     - The tails are mirrors of the iref diode at about six times iref,
+       switched by thick-oxide devices on clk, with their gate line
+       filtered by 20 kohm and 12 pF. A third preamp was added. Offset
+       sigma over 10 samples is 0.23 mV at tt and 0.28 mV at
+       ss_cold_rlow, within 0.45 and 0.29 mV, and 0.385 to 0.405 mV at
+       ss_hot_rlow against 0.34 mV, which stands in ``signoff/pending``
+       with three attempts.
+     - Rows ``comparator_offset``, ``comparator_offset_ss_hot`` and
+       ``comparator_offset_ss_cold``, each at vdd - 0.065 V and its
+       ``_low_cm`` twin at vdd - 0.165 V, 10 samples at their corner in
+       CI.
+   * - AB3-2
+     - The 30-sample sensed-gm record took the static crossing of node A
+       and node B with the clock held low, so the comparator's offset was
+       left out.
+     - a budget met for the wrong reason
+     - ``benches/sensed_gm.py`` trims by clocked trials, finds the
+       comparator's own trip point through a probe source at its input at
+       the trimmed code and the code above, and interpolates M1's gm to
+       it.
+     - ``make sensor-mismatch``, 30 samples at tt and ss_hot_rlow,
+       ``records/sensor_mismatch.txt``: 2.24% at tt, met, and 2.68% at
+       ss_hot_rlow, not met and listed in ``signoff/pending`` with the
+       comparator's offset there.
+   * - AB3-3
+     - The replicas were not interleaved (MA always beside a dummy, MB
+       beside a tie column), and a mirror-symmetric row passes the
+       centroid rows for any order. M1 and replica units had edge-finger
+       shares of 10% and 25%.
+     - a systematic sensor error that no simulation sees
+     - Every M1, MA and MB unit is 8 fingers of 2.5 um, MA and MB are
+       interleaved among the M1 units with a unit or a dummy beside every
+       unit, and the tie columns inside the rows are gone. The second
+       moments of MA and MB about M1's centroid are within 0.22% of M1's.
+     - Rows ``replica_a_second_moment`` and ``replica_b_second_moment``
+       of ``signoff/core.toml``. The layout fault ``replicas_outside``
+       restores the old order and fails them (639.9% and 319.9%).
+   * - AB3-4
+     - The re-trim rule rests on schematic runs with the 50 mV step that
+       are not recorded.
+     - an untrue user rule
+     - Not yet fixed. The pairings are to be run again on the extracted
+       circuit with held and tracked codes, beside the tracking mode.
+     - Not covered yet, because the modes are not built.
+
+Review of the plan for the sensor path and the modes
+----------------------------------------------------
+
+The plan for drawing the sensor path and for the modes was reviewed before
+design work, by hand calculation on the project's own figures and two
+operating points of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR3-1
+     - Drawing the sensor and the comparator adds about 200 devices to the
+       780 of a calibration run and takes CI toward its two-hour limit.
+     - CI past its aim
+     - The cascodes are drawn in 5 um fingers, 470 extracted core devices
+       in place of 598. The search takes 31 cycles in place of 59, trials
+       read at 18 ns, and ``dac_dnl`` and ``strongarm_offset`` run only
+       what their rows read (6.6 s and 14.7 s a run, from 181.8 s and
+       157.7 s). A calibration run still takes 539 to 602 s at the
+       corners run, against 240 s, and stands in ``signoff/pending``.
+     - CPU time of every bench and the devices of a calibration run in
+       the README.
+   * - PR3-2
+     - In stand-by the M1 and M2 stack, the sensor, the comparator and
+       bias_ref's line draw about 26 uA against 1 uA.
+     - budget cannot be met
+     - Planned: vcas feed switched and pulled to vss, bias lines off.
+     - Not covered yet, because the modes are not built.
+   * - PR3-3
+     - en does not gate the sequencer, so a reset or track in stand-by
+       searches with vbias at vss.
+     - breaks the held code and the power row
+     - Planned: en freezes the sequencer, and a reset or load in stand-by
+       acts at the wake.
+     - Not covered yet, because the modes are not built.
+   * - PR3-4
+     - Tracking has no bounds, so a stuck comparator walks the code to an
+       end and wraps.
+     - takes the gain out of specification in the field
+     - Planned: saturation at 0 and 63 and a check every eighth burst.
+     - Not covered yet, because the modes are not built.
+   * - PR3-5
+     - The 2.5% sensed-gm budget leaves 0.91% of gm to the comparator,
+       0.4 LSB of the sensor signal, not the 1 mV sigma of the first plan.
+     - a budget met by neither part
+     - M1, MA and MB keep 2.5 um fingers. The comparator's sigma is held
+       to 0.4 LSB at each corner by the offset rows above, and the sensed
+       gm is recorded through the clocked comparator.
+     - The offset rows of AB3-1 and ``make sensor-mismatch``.

@@ -307,3 +307,194 @@ rejected):
 The sweep's 64 trials (about 300 s at tt) already run at trtol 7. The
 calibration run still misses the plan's 240 s, and the miss is listed in
 ``signoff/pending`` with its best figure.
+
+The next attempts, after the replicas were interleaved, each timed at tt
+with ``signoff sim ... calibration``:
+
+4. A search of 31 cycles (four settle and four hold cycles, from the
+   measured settling below), a trial clocked from 0.2 ns and read at 18 ns,
+   a tone window of six periods, the charge balance on the iref line and a
+   wait of 0.6 us before the tone, on the old core: 776 s to 605 s, with
+   the power-up at 316 s. The shorter trial saved only 2% of the sweep's
+   iterations, because a trial's cost sits in the clock edge, the latch
+   and the operating point. Kept.
+5. The cascodes in 5 um fingers, 144 fewer extracted devices: 424 s
+   (power-up 216 s, sweep 208 s), with the comparator of the first
+   landing. Kept. The three-preamp comparator (below) then raised the run
+   to 602 s at tt and 539 s at ss_hot_rlow, because its larger stages
+   switch at every clock edge.
+6. The comparator clocked only in the decision cycle of each trial, with
+   a registered strobe from the controller and a clock-gating cell in
+   place of logic_io's AND gate: in a scratch power-up at tt on the old
+   core, 41007 iterations against 63409 and 198 s against 314 s, with the
+   same code, six decisions and the same idle currents. Not kept, because
+   it adds a pin to the top level, and the sweep alone stays near 300 s.
+
+The run still misses 240 s, and ``signoff/pending`` gives the best figure.
+A run below it needs fewer simulated devices than Magic's one device a
+finger.
+
+Second moment of the replicas out of reach on 18 units
+------------------------------------------------------
+
+With two mirrored rows of 18 equal units (ten M1, four MA and four MB a
+row), no order brought the second moments of MA and MB about M1's
+centroid within 1% of M1's. An exhaustive search over the orders gave
+about 1.1% at best, because the squared offsets of four units, counted in
+half-pitches, add to 4 modulo 8 and cannot reach the mean. The rows now
+have a spare eight-finger unit with every terminal on vss, which makes 19
+slots, and the order ``A B M M M spare M M B M A M B A A B M M`` reaches
+0.22% (``layout_rules`` of ``signoff/core.toml``).
+
+Spare unit vias too short
+-------------------------
+
+The first drawing of the spare unit had 32 DRC errors of rule M1.b,
+because its via pads stopped 0.10 um below its vss Metal1 plate. The pads
+now reach the plate.
+
+Gate port over its window after the re-arrangement
+--------------------------------------------------
+
+The first extraction of the interleaved core gave 739.8 fF at the gate
+port (``core_gate_cap``, tt), above the row's 620.7 to 720.7 fF, with
+76 fF of gate wiring against 34 fF before. Three parallel gate buses in
+the middle channel added 28.5 fF to gate_a and gate_b, d1 crossed the gate
+in every column and the gate plates were whole. A narrower gate bus spaced
+further from the replica buses, the inner nets joined once in a gap,
+0.5 um Metal3 legs and two straps for each M1 unit gave 699.9 fF, with
+about 53 fF of wiring. The match was re-centred on that extraction.
+
+Input resonance moved with the new gate port
+--------------------------------------------
+
+With Lg at 16.5 nH the S11 minimum on the re-arranged core lay at
+1.487 GHz at tt (``sparam``), inside the 1.45 to 1.55 GHz budget but off
+its centre. Lg of 16.0 nH puts it at 1.515 GHz, with S11 -29.4 dB at
+1.5 GHz.
+
+Supply current near its settle limit at 125 C
+---------------------------------------------
+
+After the first fix of the iref line (above) the supply current still moved
+0.40% between the last two clock periods before the tone at ss_hot_rlow and
+0.38% at ff_hot_rhigh, against the bench's 0.5%. The iref line dipped
+42 mV at tt and 65 mV at ss_hot_rlow when the Icmp mirror's drain
+collapsed, and recovered with 113 and 157 ns. That pole in cascade with the
+90 to 140 ns of the M1 gate kept the current moving after 1 us. XMNX, a
+device with its gate on the iref line and its source and drain on
+sense_enb, now gives up an equal channel charge on the same edge and takes
+it back at power-up. A 44 um device left a 34 mV dip and an 88 um one
+4.7 mV. At 96 um the dip is 0.3 mV at ss_hot_rlow, and the check reads
+-0.040% there 0.6 us after done (``calibration``, old core). The device
+was first placed right after XMNI, where the planted Icmp fault applied
+only with fuzz; it now sits below the load straps.
+
+Comparator preamps under-settled
+--------------------------------
+
+With the preamp tails switched off between decisions, the sources of the
+first pair floated up, and they carry about 2.4 pF a device. The tail then
+slewed them down for about 10 ns, so the preamps were 40 to 60% settled
+when the latch fired (``strongarm_offset``, tt). Every stage now runs at
+about six times iref.
+
+Comparator tail mirrors kicked the iref line
+--------------------------------------------
+
+Tail mirrors of 4 um length switched on and off with the clock and traded
+their channel charge with the iref line, 0.30 mV at the line in
+``strongarm_offset``. The mirrors are now 1 um long, behind a resistor and
+12 pF on their gate line.
+
+Comparator leakage with the clock low
+-------------------------------------
+
+Thin-oxide tail switches of the width the tail current needs leaked
+2.23 uA at ff_hot_rhigh with the clock low, against the 1 uA the sensor and
+comparator share. Thick-oxide switches below the mirrors leak 0.116 uA. A
+latch tail of 4 um by 0.5 um then raised the figure to 0.285 uA, so the
+tail went back to 0.13 um length at 1.5 um width (0.093 uA).
+
+Comparator load and stage mismatch
+----------------------------------
+
+rppd loads of 2 um by 20 um gave 0.17 mV of offset at ss_hot_rlow, as much
+as the input pair, and were enlarged to 8 um by 80 um (0.047 mV). rsil
+loads on the second and third stages rose 63% at ff_hot_rhigh and cut the
+gain at the cold corners, so those stages have rppd loads with larger
+drops, which more than doubled the gain at ss_cold_rlow.
+
+Comparator output glitch with the larger latch
+----------------------------------------------
+
+With the larger latch the latch nodes paused at 0.41 to 0.44 V, below the
+threshold of the set and clear inverters, and the output crossed twice
+near the trip point at ss_hot_rlow and in sample 7 at ss_cold_rlow. Wider
+pull-downs in those inverters and a 1.5 um latch tail removed it, and the
+offset bench now counts the output crossings of every trial. A 2 um by
+0.5 um latch tail had left the latch unresolved at ss_hot_rlow.
+
+Comparator decision late at ff_hot_rhigh
+----------------------------------------
+
+The three-preamp comparator decided 15.6 ns after the clock at
+ff_hot_rhigh, later than the 15.1 ns that the trials allow for. The latch
+clock resistor was shortened from 170 to 134 um, and the decision comes
+at 13.60 ns.
+
+Latch kickback on the third stage
+---------------------------------
+
+At the decision the latch pair's gate-drain charge pulled the third
+stage's output from 1.49 to 0.55 mV for a 0.1 mV input. A cmim from each
+latch drain to the opposite gate, about the gate-drain charge of the pair,
+brought the offset sigma over 20 seeds at ss_hot_rlow from 0.59 to
+0.43 mV. More capacitance on the third stage's outputs or a larger latch
+pair did not help.
+
+Comparator offset over budget at ss_hot_rlow
+--------------------------------------------
+
+The offset sigma must be at most 0.34 mV at ss_hot_rlow, 0.4 LSB of the
+0.85 mV a code that the sensor gives there. Three attempts, each
+``signoff sim signoff/narrowgm.toml strongarm_offset --corner
+tt,ss_hot_rlow,ss_cold_rlow --samples 10``, at vdd - 0.065 V and
+vdd - 0.165 V:
+
+1. Two preamps, 4 um by 4 um tail mirrors with thin drain-side switches,
+   pairs of 256 um by 4 um and 192 um by 1 um: 0.861 and 0.846 mV (tt
+   0.363 mV, ss_cold_rlow 0.366 mV).
+2. Three preamps, rsil loads on the second and third, a larger pair and
+   latch: 0.407 and 0.400 mV (tt 0.207 mV, ss_cold_rlow 0.306 mV).
+3. The design as built, with rppd loads, neutralised latch inputs and a
+   narrow latch tail: 0.385 and 0.405 mV (tt 0.232 and 0.239 mV,
+   ss_cold_rlow 0.281 and 0.286 mV). Kept.
+
+The preamp gain is set by its drop over n Ut, and at 125 C with low rppd
+it falls from 60 at tt to 17, so the latch's share reaches the input. The
+two rows at ss_hot_rlow stand in ``signoff/pending``. A 20-seed run of an
+earlier version of the third attempt gave about 0.43 mV there, so the
+ten fixed seeds are somewhat favourable.
+
+Comparator tails unbiased during the power-up
+---------------------------------------------
+
+The tail gate line was first filtered by 0.49 Mohm and 12 pF, 6 us. The
+offset bench and the trials start from an operating point and did not see
+it, but in the power-up the line was still charging during the search, and
+``calibration`` at ss_hot_rlow trimmed to code 7 against the sweep's 43,
+with a tone gain of 9.67 dB. The resistor is now 20 kohm (240 ns), and
+the same run trims to 43, equal to the sweep, at 14.45 dB.
+
+Comparator latch slow at ss_hot_rhigh_lv
+----------------------------------------
+
+At the crossing ss_hot_rhigh_lv (ss, 1.08 V, 125 C, high rppd and rsil),
+``strongarm_offset`` stopped in ``make crossings``: in two trials of its
+binary search, which lie within a few uV of the trip point, the latch
+nodes had not split by 80% of vdd 19 ns after the clock. The preamp gain
+is lowest there, so the latch starts closest to balance. In the whole
+circuit the trim at that crossing ends on code 28, one below the
+sensor's static crossing, as at every locked corner, so the search is not
+misled. The case is not mended and stands in ``signoff/pending``.

@@ -26,20 +26,20 @@ current. Once the code is held, the sensor and comparator are powered down.
                      │
       Rstep centre tap: gate_a = vbias - 33 mV ─ MA + cascode ─ rsil RA, Icmp ─ node A
                         gate_b = vbias + 33 mV ─ MB + cascode ─ rsil RB ──────── node B
-      strongarm: node A against node B while clk is high ─ cmp
+      strongarm (tails from the iref line): node A against node B while clk is high ─ cmp
 
  clk, rst_n ─ sar_ctrl (d_cosim) ─ logic_io ─ code[5:0], sense_en ; done
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 and M2 (8 repeats each), DAC output mirror Mb, replicas MA and MB (8 repeats each) with cascodes; drawn and extracted |
+| lna_core | circuits/lna_core.spice, layout/lna_core.py | M1 (20 units of 8 fingers) and its cascode M2 (5 um fingers), DAC output mirror Mb, replicas MA and MB (8 units each, interleaved among the M1 units) with their cascodes; drawn and extracted |
 | lna_passives | circuits/lna_passives.spice | Cdc, Lg, Rbias, Ls, Ld, RL, tap C1 and C2, vcas feed and decoupling, vbias decoupling |
 | inductor_q10 | circuits/inductor_q10.spice | lumped inductor with Q 10 at 1.5 GHz |
 | dac6 | circuits/dac6.spice | 8-unit base and 6-bit binary PMOS current steering, unit iref/4 |
-| gm_sensor | circuits/gm_sensor.spice | Rstep network with its local step reference, source and sink, rsil loads with supply-side enable switches, cascoded Icmp sink, comparator input filter |
-| strongarm | circuits/strongarm.spice | two resistor-loaded preamps, StrongARM latch on a delayed clock, SR latch and output driver |
-| bias_ref | circuits/bias_ref.spice | iref diode, whose gate line also feeds gm_sensor, and the PMOS gate line for dac6 |
+| gm_sensor | circuits/gm_sensor.spice | Rstep network with its local step reference, source and sink, rsil loads with supply-side enable switches, cascoded Icmp sink with a charge balance on the iref line, comparator input filter |
+| strongarm | circuits/strongarm.spice | three resistor-loaded preamps whose tails are mirrored from the iref line and switched by the clock, StrongARM latch on a delayed clock, SR latch and output driver |
+| bias_ref | circuits/bias_ref.spice | iref diode, whose gate line also feeds gm_sensor and the comparator's tails, and the PMOS gate line for dac6 |
 | logic_io | circuits/logic_io.spice | sg13g2_stdcell buffers between the controller and the analog blocks |
 | narrowgm | circuits/narrowgm.spice | top level, wiring only |
 | sar_ctrl | rtl/sar_ctrl.sv, flow/ | SAR controller, run in ngspice through d_cosim, placed and routed on sg13g2_stdcell |
@@ -48,7 +48,7 @@ current. Once the code is held, the sensor and comparator are powered down.
 ## Results
 
 The figures below were made by `signoff run signoff/narrowgm.toml` in the
-`.ci/run` of commit 48b4706 on a clean clone on 2026-12-24, whose circuits,
+`.ci/run` of commit e06b84b on a clean clone on 2026-12-25, whose circuits,
 benches and core are those of this release.
 In every run lna_core is the netlist that Magic extracted from the drawn
 core (capacitance only, one device a finger), and the other blocks are
@@ -59,39 +59,42 @@ mismatch run is 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Mismatch run |
 |---|---|---|---|---|
-| S21 at 1.5 GHz, trimmed | at least 12 dB | 14.22 dB | 13.58 dB (ff_cold_rhigh) | 14.01 to 14.43 dB |
-| S21 below typical, corners and mismatch | at most 1.5 dB | | 0.64 dB | |
-| S21 above typical, corners and mismatch | at most 1.5 dB | | 0.39 dB | |
-| S21 spread with the code fixed at 20 (uncalibrated) | printed | | 1.77 dB (ss_hot_rlow at 12.46 dB, ff_cold_rhigh at 15.25 dB) | 13.97 to 14.35 dB |
-| NF at 1.5 GHz, 290 K source | at most 4.0 dB | 1.84 dB | 2.31 dB (ff_hot_rhigh) | |
-| S11 at 1.5 GHz | at most -7 dB | -27.7 dB | -22.0 dB (ss_hot_rlow) | |
-| S11 minimum (project row at tt) | 1.45 to 1.55 GHz | 1.511 GHz | 1.506 to 1.516 GHz over the corners | |
-| Rollet K, 0.1 to 10 GHz | above 1 | 5.6 | 4.5 (ff_hot_rhigh) | |
-| calibration cycles, reset release to done | at most 80 | 59 | 59 | 59 |
+| S21 at 1.5 GHz, trimmed | at least 12 dB | 14.10 dB | 13.63 dB (ff_cold_rhigh) | 14.01 to 14.26 dB |
+| S21 below typical, corners and mismatch | at most 1.5 dB | | 0.48 dB | |
+| S21 above typical, corners and mismatch | at most 1.5 dB | | 0.40 dB | |
+| S21 spread with the code fixed at 20 (uncalibrated) | printed | | 1.69 dB (ss_hot_rlow at 12.41 dB, ff_cold_rhigh at 15.30 dB) | 13.84 to 14.24 dB |
+| NF at 1.5 GHz, 290 K source | at most 4.0 dB | 1.81 dB | 2.29 dB (ff_hot_rhigh) | |
+| S11 at 1.5 GHz | at most -7 dB | -29.4 dB | -23.4 dB (ss_hot_rlow) | |
+| S11 minimum (project row at tt) | 1.45 to 1.55 GHz | 1.515 GHz | 1.511 to 1.519 GHz over the corners | |
+| Rollet K, 0.1 to 10 GHz | above 1 | 5.3 | 4.3 (ff_hot_rhigh) | |
+| calibration cycles, reset release to done | at most 80 | 31 | 31 | 31 |
 | code against the exhaustive sweep | at most 1 LSB | 0 | 0 | 0 |
-| 1.5 GHz tone gain after calibration | at least 12 dB | 14.17 dB | 13.54 dB (ff_cold_rhigh) | |
-| power after calibration | at most 10 mW | 5.24 mW | | |
-| S21 change after a 60 mV threshold shift, re-trimmed (stretch) | at most 1 dB | 0.05 dB (3.54 dB lost on the fixed code) | | |
-| S21, model against transistors at the trimmed code (model) | at most 0.5 dB | 0.16 dB | 0.16 dB (tt); 0.03 to 0.10 dB elsewhere | |
-| IIP3 from the model (stretch) | at least -10 dBm | 0.83 dBm | -2.53 dBm (ff_cold_rhigh) | |
+| 1.5 GHz tone gain after calibration | at least 12 dB | 14.05 dB | 13.59 dB (ff_cold_rhigh) | |
+| power after calibration | at most 10 mW | 5.16 mW | | |
+| S21 change after a 60 mV threshold shift, re-trimmed (stretch) | at most 1 dB | 0.08 dB (3.61 dB lost on the fixed code) | | |
+| S21, model against transistors at the trimmed code (model) | at most 0.5 dB | 0.16 dB | 0.16 dB (tt); 0.05 to 0.10 dB elsewhere | |
+| IIP3 from the model (stretch) | at least -10 dBm | 0.82 dBm | -2.28 dBm (ff_cold_rhigh) | |
 | controller bench around the model, failed checks | 0 | 0 | | |
 | unknown controller outputs in the Icarus reset test | 0 | 0 | | |
 | route violations of sar_ctrl | 0 | 0 | | |
-| worst setup or hold slack of sar_ctrl, 5% derate, slow / fast Liberty | at least 0 ns | | 0.53 ns / 0.19 ns (hold) | |
+| worst setup or hold slack of sar_ctrl, 5% derate, slow / fast Liberty | at least 0 ns | | 0.51 ns / 0.18 ns (hold) | |
 
 The model rows come from the Verilog-A model, fitted at each corner by the
 `model` bench (below), and the controller and flow rows from the `logic`
 and `flow` benches, all in the same run.
 
-The trimmed code is 21 at tt, 44 at ss_hot_rlow, 33 at ss_cold_rlow, 9 at
-ff_cold_rhigh and 17 at ff_hot_rhigh, and 18 to 23 over the mismatch
+The trimmed code is 20 at tt, 43 at ss_hot_rlow, 33 at ss_cold_rlow, 9 at
+ff_cold_rhigh and 16 at ff_hot_rhigh, and 19 to 23 over the mismatch
 samples, so every corner is at least 9 codes from either end of the DAC.
 The drift case trims to code 52. The SAR code equals the exhaustive
 sweep's code at every corner and sample. The supply current of the two
-clock periods before the tone differs by at most 0.40% (ss_hot_rlow, and
-0.38% at ff_hot_rhigh), against the bench's 0.5% limit: the larger Icmp
-sink kicks the iref line harder as the sensor powers down (0.19% at most
-with the 50 mV step).
+clock periods before the tone, 0.6 us after done, differs by at most
+0.077% (ff_hot_rhigh, 0.014% at ss_hot_rlow), against the bench's 0.5%
+limit, since the iref line is charge-balanced at the sensor's power-down.
+With the cascodes in 5 um fingers M1 has about 0.6% more gm at a given
+code, so the tt trim lands one code lower than before (20 against 21) and
+S21 at tt reads 0.12 dB lower, a quantisation step. With the code fixed at
+20 the old and new cores give the same 14.10 dB.
 
 ### Block benches
 
@@ -101,49 +104,65 @@ The same run gives the block rows of the project's own budgets.
 |---|---|---|
 | DAC DNL, corners / mismatch | at most 0.5 LSB | 0.004 LSB (ss_cold_rlow) / 0.108 LSB |
 | DAC unit VDS - Vdsat at code 63 | above 0 | 0.151 V (ss_hot_rlow) |
-| replica and cascode VDS - Vdsat at code 63 | above 0 | 0.071 V (ff_hot_rhigh) |
-| sensor signal at the crossing | at least 0.4 mV per LSB | 0.72 mV (ss_cold_rlow) |
+| replica and cascode VDS - Vdsat at code 63 | above 0 | 0.057 V (ff_hot_rhigh) |
+| sensor signal at the crossing | at least 0.4 mV per LSB | 0.73 mV (ss_cold_rlow) |
 | Icmp / Istep | 49.5 to 50.5 | 49.66 (ff_cold_rhigh) to 50.09 (ss_cold_rlow) |
-| replica drain against the M1 drain | at most 50 mV | 44 mV (ff_hot_rhigh) |
-| vbias step at sensor power-down | at most 0.5 mV | 0.176 mV (ff_hot_rhigh) |
+| replica drain against the M1 drain | at most 50 mV | 43.4 mV (ff_hot_rhigh) |
+| vbias step at sensor power-down | at most 0.5 mV | 0.089 mV (ff_hot_rhigh) |
 | sensor current, sense_en low | at most 1 uA with the comparator | 0.723 uA (ff_hot_rhigh) |
-| comparator current, clock held low | | 0.141 uA (ff_hot_rhigh) |
-| sensor and comparator together | at most 1 uA | 0.864 uA (ff_hot_rhigh) |
-| comparator offset sigma, inputs at vdd - 0.1 V / vdd - 0.3 V | at most 1 mV | 0.465 mV / 0.465 mV (10 samples) |
+| comparator current, clock held low | | 0.093 uA (ff_hot_rhigh) |
+| sensor and comparator together | at most 1 uA | 0.816 uA (ff_hot_rhigh) |
+| comparator offset sigma at tt, inputs at vdd - 0.065 V / vdd - 0.165 V | at most 0.45 mV | 0.232 mV / 0.239 mV (10 samples) |
+| comparator offset sigma at ss_cold_rlow, same inputs | at most 0.29 mV | 0.282 mV / 0.286 mV (10 samples) |
+| comparator offset sigma at ss_hot_rlow, same inputs | at most 0.34 mV | 0.385 mV / 0.405 mV (10 samples), not met, in `signoff/pending` |
+
+The offset limits are 0.4 LSB of the sensor signal at each corner (0.72,
+0.85 and 1.13 mV a code at ss_cold_rlow, ss_hot_rlow and tt), which leaves
+the comparator 0.91% of gm inside the 2.5% sensed-gm budget. The inputs
+are held at the two ends of the common-mode range that the sensor gives
+over the corners, 0.065 V below vdd at ff_cold_rhigh to 0.165 V below it
+at ss_hot_rlow.
 
 A capacitance-only extraction changes no DC current, so the sensor's
 operating point on the extracted core equals the schematic's. At the
 crossing of node A and node B (`sensor_transfer`, the first code at which
-node A is above node B; the search keeps the code below it at four corners
-and the same code at ss_hot_rlow, where the two nodes differ by less than
-1 uV there) it reads:
+node A is above node B; the search keeps the code below it at every
+corner) it reads:
 
 | Figure | ss_hot_rlow | ff_hot_rhigh | ss_cold_rlow | tt | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| crossing code | 44 | 18 | 34 | 22 | 10 |
-| node A / node B (V) | 0.9179 / 0.9179 | 0.9540 / 0.9525 | 0.9902 / 0.9902 | 1.1045 / 1.1036 | 1.2546 / 1.2535 |
-| VDS - Vdsat of MA / MB (V) | 0.298 / 0.233 | 0.432 / 0.342 | 0.306 / 0.235 | 0.480 / 0.399 | 0.658 / 0.555 |
-| VDS - Vdsat of the MA / MB cascodes (V) | 0.255 / 0.279 | 0.160 / 0.197 | 0.430 / 0.449 | 0.329 / 0.359 | 0.352 / 0.388 |
-| least VDS - Vdsat at code 63 (V) | 0.191 | 0.071 | 0.174 | 0.283 | 0.293 |
-| replica drain offset from M1's drain (mV) | 34.5 | 44.0 | 28.0 | 35.6 | 40.6 |
-| Istep (uA) / Icmp / Istep | 23.34 / 50.07 | 29.01 / 49.99 | 23.13 / 50.09 | 26.59 / 49.92 | 30.14 / 49.66 |
-| gate step (mV) | 53.5 | 81.1 | 51.6 | 66.4 | 82.0 |
-| signal (mV per LSB) | 0.85 | 1.70 | 0.72 | 1.13 | 1.50 |
+| crossing code | 44 | 17 | 34 | 21 | 10 |
+| node A / node B (V) | 0.9167 / 0.9161 | 0.9556 / 0.9553 | 0.9897 / 0.9893 | 1.1055 / 1.1053 | 1.2544 / 1.2530 |
+| VDS - Vdsat of MA / MB (V) | 0.312 / 0.248 | 0.447 / 0.359 | 0.320 / 0.250 | 0.496 / 0.416 | 0.671 / 0.568 |
+| VDS - Vdsat of the MA / MB cascodes (V) | 0.241 / 0.264 | 0.148 / 0.186 | 0.416 / 0.435 | 0.316 / 0.346 | 0.339 / 0.375 |
+| least VDS - Vdsat at code 63 (V) | 0.206 | 0.057 | 0.189 | 0.268 | 0.279 |
+| replica drain offset from M1's drain (mV) | 34.4 | 43.4 | 27.7 | 35.1 | 40.1 |
+| Istep (uA) / Icmp / Istep | 23.34 / 50.07 | 28.98 / 49.99 | 23.13 / 50.09 | 26.59 / 49.92 | 30.14 / 49.66 |
+| gate step (mV) | 53.5 | 81.0 | 51.6 | 66.4 | 82.0 |
+| signal (mV per LSB) | 0.86 | 1.72 | 0.73 | 1.14 | 1.51 |
 
 The step follows the rppd corner, temperature and iref, as it must, since
-the target is gm = k / R_step.
+the target is gm = k / R_step. The cascodes in 5 um fingers leave less
+room at code 63 at ff_hot_rhigh (0.057 V against 0.071 V before), because
+the wider fingers lower MAC's VDS - Vdsat.
 
 The comparator bench (`strongarm_offset`) found a nominal offset of 4 uV,
 the resolution of its search, at every corner. A 0.2 mV input is decided
-10.8 to 13.9 ns after the clock rises (schematic run of the first landing), of which 10 ns is the deliberate
-delay of the latch clock, inside the 50 ns high phase.
+9.6 to 13.6 ns after the clock rises, inside the 50 ns high phase and
+before the trials read the decision 17.55 ns after the clock's mid-rise.
+The latch fires 8.1 to 10.5 ns after the clock. Each stage of the
+comparator runs at about six times iref through a tail mirror whose gate
+line is filtered by 20 kohm and 12 pF, and the clock's charge moves that
+line at the iref pin by at most 1.7 mV in the bench (ss_hot_rlow), where
+the line carries bias_ref alone; in the whole circuit the sensor's
+mirrors load it further.
 
 ## Drawn core
 
 lna_core is drawn by `layout/lna_core.py` from the kit's `SG13_dev` nmos
 and ptap1 PCells, with its straps and vias placed by explicit coordinates.
 `make layout` writes `build/layout/lna_core.gds`, which is never
-committed. The core is 97.1 um x 24.9 um.
+committed. The core is 105.1 um x 29.1 um.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -151,38 +170,45 @@ The picture is made by `make layout-picture` (`layout/picture.py`).
 
 | Part | As drawn |
 |---|---|
-| input array | two mirrored rows of 2.5 um x 0.13 um fingers, each row: dummy, MA MA MB MB, tie, four M1 units, tie, MB MB MA MA, dummy; the two rows share one wide Metal1 gate plate between them |
-| cascode array | a row above the upper input row and a row below the lower one, each cascode unit over or under its input unit, so d1, da and db are short straps |
-| Mb | at the left end beside the MA units, off the RF path |
-| M1 source | its own net on Metal2 and Metal3 to `src`, never on the ties |
-| drain | Metal4 over the `src` Metal3 |
-| replica nets | joined on their own side and carried over the top of the array on six Metal2 tracks, away from the RF nets |
-| ties | a ptap1 ring around the arrays and two tie columns between the replicas and M1 |
+| input array | two mirrored rows of units of 8 fingers of 2.5 um x 0.13 um, each row: dummy, A B M M M spare M M B M A M B A A B M M, dummy (M is an M1 unit, A and B are MA and MB units); every unit has a unit or a dummy on either side |
+| spare unit | an 8-finger unit with gate, source and drain on vss, which makes 19 slots a row so that the second moments of MA and MB can match M1's |
+| cascode array | M2, MAC and MBC units of 4 fingers of 5 um, each over or under its input unit, so d1, da and db are short straps |
+| Mb | at the left end beside the first MA unit, off the RF path |
+| gate nets | three Metal2 buses between the rows (gate 0.8 um wide in the middle, gate_a and gate_b 0.3 um wide, 0.8 um either side); each M1 unit reaches its bus through two Metal1 straps |
+| M1 source | its own Metal2 bus in each half, joined across the halves on Metal3 in every M1 column, never on the ring |
+| drains and inner nets | Metal2 buses in each half; the drains are joined across the halves in every column, d1, da, db and vcas once or twice in gaps between units |
+| ties | a ptap1 ring around the arrays, with no tie column inside a row |
 
 The inner nets d1, da and db are labelled in the top cell, so the benches
-probe them by name in the extracted netlist. Magic writes 598 fingers
-(the 582 of the schematic and 16 dummy fingers with every terminal on vss,
-which LVS drops) and 406 fF of wiring capacitance.
+probe them by name in the extracted netlist. Magic writes 470 fingers
+(the 438 of the schematic and 32 dummy fingers with every terminal on
+vss, 16 in the spare units and 16 at the row ends, which LVS drops) and
+563.9 fF of wiring capacitance. The gate resistance of M1 is about
+1.6 ohm by hand estimate, against 2 ohm.
 
-`signoff run signoff/core.toml` judges the core alone. In the final CI run
-it gave zero DRC errors, an LVS match (49 devices and 10 ports) and the
-rows below, all of the extracted core or of its GDS.
+`signoff run signoff/core.toml` judges the core alone. In the `.ci/run`
+named under Results it gave zero DRC errors, an LVS match (73 devices and
+10 ports) and the rows below, all of the extracted core or of its GDS.
 
 | Row | Limit | Result |
 |---|---|---|
-| gate-port capacitance at 1.5 GHz, code 20, tt | 620.7 to 720.7 fF | 670.7 fF |
-| MA centroid from M1's | at most 0.5 um | 0.000 um |
-| MB centroid from M1's | at most 0.5 um | 0.000 um |
-| largest distance from N+ outside a well to a substrate tie (LU.b) | at most 20 um | 7.5 um |
+| gate-port capacitance at 1.5 GHz, code 20, tt | 649.9 to 749.9 fF | 699.9 fF |
+| MA centroid from M1's | at most 0.5 um | 0.249 um |
+| MB centroid from M1's | at most 0.5 um | 0.249 um |
+| second moment of MA's gate area about M1's centroid, against M1's | within 1% | 0.224% |
+| second moment of MB's gate area about M1's centroid, against M1's | within 1% | 0.224% |
+| largest distance from N+ outside a well to a substrate tie (LU.b) | at most 20 um | 11.7 um |
 | least space beside Metal1 wider than 0.3 um, run above 1 um | at least 0.22 um | 0.35 um |
-| least space beside Metal2 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.40 um |
-| least space beside Metal3 wider than 0.39 um, run above 1 um | at least 0.24 um | 1.69 um |
-| least space beside Metal4 wider than 0.39 um, run above 1 um | at least 0.24 um | none within the 2 um search |
+| least space beside Metal2 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.30 um |
+| least space beside Metal3 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.60 um |
+| least space beside Metal4 wider than 0.39 um, run above 1 um | at least 0.24 um | no Metal4 is drawn (reads the 2 um search) |
 
 The geometry rows come from `measure/layout_rules.py`, which reads the
 GDS, follows each gate finger through poly, contacts, metals and vias to
 its labelled net, and fails unless the fingers it finds on `gate`,
-`gate_a` and `gate_b` are those of the netlist simulated. No core has
+`gate_a` and `gate_b` are those of the netlist simulated. The second
+moment is the mean squared distance of a net's gate area from M1's
+gate-area centroid, each gate rectangle's own moment included. No core has
 metal wider than 10 um, so the 0.6 um rule for wide and long lines has
 nothing to measure here. The kit's DRC deck checks LU.b only as "some part
 of the area within 20 um"; the script measures every part.
@@ -190,16 +216,16 @@ of the area within 20 um"; the script measures every part.
 ### Input match on the extracted core
 
 Extraction writes one device a finger with its drawn junction areas, and
-signoff sets `pre_layout = 0` on each. The input match was checked on that
-form before it was trusted. At tt and code 20 (`core_gate_cap`), the gate
-port is 601.6 fF on the schematic, 630.2 fF with the core split into
-fingers with `pre_layout = 0`, and 670.7 fF on the extracted core, of
-which 34.3 fF is wiring. On the extracted core the S11 minimum lies at
-1.512 GHz (`sparam`, tt) with S11 -28.1 dB at 1.5 GHz, inside the
-1.45 to 1.55 GHz budget, so Lg and Ls stand as they were. Row `gate_cap`
-holds the gate port within 50 fF of 670.7 fF, about 0.03 GHz of input
-resonance, and row `input_resonance` of `signoff/narrowgm.toml` holds the
-S11 minimum inside its budget at tt.
+signoff sets `pre_layout = 0` on each. The first extraction of the
+re-arranged core gave 739.8 fF at the gate port, and the gate wiring was
+thinned to 699.9 fF (`core_gate_cap`, tt, code 20), of which about 53 fF is
+wiring. With Lg at 16.5 nH the S11 minimum then lay at 1.487 GHz, so Lg is
+now 16.0 nH, which puts it at 1.515 GHz with S11 -29.4 dB at 1.5 GHz
+(`sparam`, tt). Row `gate_cap` holds the gate port within 50 fF of
+699.9 fF, about 0.03 GHz of input resonance, and row `input_resonance` of
+`signoff/narrowgm.toml` holds the S11 minimum inside 1.45 to 1.55 GHz at
+tt. The 601.6 fF of the schematic and 630.2 fF of the finger-form
+schematic, measured before the re-arrangement, were not measured again.
 
 ## Model
 
@@ -225,21 +251,22 @@ trimmed code, and finds IIP3 from two-tone transients of the model at
 
 | Corner | Code, transistors / model | S21, model / transistors | NF, model / transistors | IIP3 (model) |
 |---|---|---|---|---|
-| tt | 21 / 21 | 14.38 / 14.22 dB | 1.70 / 1.84 dB | 0.83 dBm |
-| ss_hot_rlow | 44 / 43 | 14.64 / 14.61 dB | 2.13 / 2.27 dB | 9.67 dBm |
-| ss_cold_rlow | 33 / 34 | 14.37 / 14.27 dB | 1.37 / 1.47 dB | 8.48 dBm |
-| ff_cold_rhigh | 9 / 10 | 13.51 / 13.58 dB | 1.41 / 1.53 dB | -2.53 dBm |
-| ff_hot_rhigh | 17 / 17 | 14.04 / 13.96 dB | 2.15 / 2.31 dB | 2.60 dBm |
+| tt | 20 / 20 | 14.26 / 14.10 dB | 1.67 / 1.81 dB | 0.82 dBm |
+| ss_hot_rlow | 43 / 42 | 14.55 / 14.50 dB | 2.09 / 2.23 dB | 10.04 dBm |
+| ss_cold_rlow | 33 / 33 | 14.44 / 14.33 dB | 1.34 / 1.43 dB | 7.54 dBm |
+| ff_cold_rhigh | 9 / 9 | 13.56 / 13.63 dB | 1.38 / 1.49 dB | -2.28 dBm |
+| ff_hot_rhigh | 16 / 17 | 13.84 / 13.76 dB | 2.12 / 2.29 dB | 2.60 dBm |
 
 These are from the `model` bench of the CI run named under Results.
 
-The model reads NF 0.10 to 0.16 dB low, because it has no induced gate
+The model reads NF 0.10 to 0.17 dB low, because it has no induced gate
 noise, and its S11 is 4 to 8 dB less deep than the transistors'. Neither is
 a row. `make model-sweep` runs the bench at the five corners and the tt
 fit alone from -40 to 125 C and 1.08 to 1.32 V, and writes
 `records/model_sweep.md`. There the model's trimmed code moves from 16 to
 26 and its trimmed S21 stays within 14.29 to 14.42 dB, against 13.57 to
-14.82 dB with the code fixed at 20. Away from the fit's own temperature
+14.82 dB with the code fixed at 20. That record was made on the core
+before the re-arrangement and was not made again. Away from the fit's own temperature
 the model moves only through its fitted coefficients, so this record is
 narrower than the transistor spread of the `retrim_pairings` runs.
 
@@ -254,9 +281,18 @@ model in the same bench, that a low pulse on rst_n after a 60 C
 temperature step ends on the new code, and that a comparator held high or
 low ends on code 0 or 63. It also compiles and runs `rtl/tb_reset.sv` in
 Icarus, which counts every X or Z bit of the outputs in reset, after the
-release, after done and after a reset in mid-search. In the final CI run
-it reported no failure and no unknown output, with searches of at most 59
-cycles.
+release, after done and after a reset in mid-search. In the CI run named
+under Results it reported no failure and no unknown output, with searches
+of at most 31 cycles.
+
+The search holds four settle cycles after sense_en rises and four cycles a
+trial. These counts rest on the settling of the whole circuit with the
+clock held low (scratch decks of the extracted core at every corner): a
+16-LSB code step, the largest of the search, leaves at most 0.082 LSB at
+the comparator after four cycles (ff_hot_rhigh), and sense_en rising
+leaves at most 0.030 LSB after seven, the first decision, once the iref
+line is charge-balanced. Every decision then sits within 0.1 LSB of its
+settled value.
 
 The `flow` bench runs the stock OpenROAD flow (`$FLOW_HOME`, platform
 ihp-sg13g2) on sar_ctrl with `flow/config.mk` and `flow/sar_ctrl.sdc`: a
@@ -281,69 +317,110 @@ strongarm_offset --corner CORNER --samples 0` with the extracted core.
 
 | Figure | Over the 14 crossings | Where |
 |---|---|---|
-| trimmed code | 9 to 44 | ff_cold_rhigh_hv, ss_hot_rlow_lv |
-| S21 at 1.5 GHz, trimmed | 13.75 to 14.41 dB | ff_cold_rhigh_lv, ss_hot_rlow_hv |
-| NF at 1.5 GHz | 1.47 to 2.35 dB | ff_cold_rlow_lv, ss_hot_rhigh_hv |
-| S11 at 1.5 GHz | -32.7 to -20.2 dB | ss_cold_rhigh_lv, ss_hot_rlow_hv |
-| Rollet K, least | 4.3 | ff_hot_rhigh_hv |
-| replica and cascode VDS - Vdsat at code 63, least | 0.101 V | ff_hot_rlow_lv |
+| trimmed code | 9 to 43 | ff_cold_rhigh_hv, ss_hot_rlow_lv |
+| S21 at 1.5 GHz, trimmed | 13.72 to 14.37 dB | ff_cold_rhigh_lv, ss_hot_rlow_lv and _hv |
+| NF at 1.5 GHz | 1.44 to 2.30 dB | ff_cold_rlow_lv, ss_hot_rhigh_hv |
+| S11 at 1.5 GHz | -39.9 to -20.8 dB | ff_cold_rhigh_hv, ss_hot_rlow_hv |
+| Rollet K, least | 4.1 | ff_hot_rhigh_hv |
+| replica and cascode VDS - Vdsat at code 63, least | 0.087 V | ff_hot_rlow_lv |
 | sensor signal, least | 0.69 mV per LSB | ss_cold_rlow_hv |
 | Icmp / Istep | 49.65 to 50.09 | ff_cold_rlow_hv, ss_cold_rhigh_lv |
-| replica drain against the M1 drain, most | 44.4 mV | ff_hot_rhigh_hv |
+| replica drain against the M1 drain, most | 44.0 mV | ff_hot_rhigh_hv |
 | DAC DNL, most | 0.004 LSB | ss_hot_rlow_lv |
-| sensor and comparator current, off, most | 0.923 uA | ff_hot_rhigh_hv, ff_hot_rlow_hv |
+| sensor and comparator current, off, most | 0.870 uA | ff_hot_rlow_hv, ff_hot_rhigh_hv |
 
-Every row of `signoff/narrowgm.toml` that these benches feed is met at
-every crossing, and every code stays at least 9 codes from either end of
-the DAC. The off current of the sensor and comparator is leakage, largest
-at 125 C and 1.32 V with ff transistors; the comparator's share is read
-with its clock held low, as logic_io holds it while sense_en is low
-(`doc/failures.rst`). The same crossings on the schematic, before the core
-was drawn, gave S21 from 14.12 to 14.55 dB.
+These come from `records/crossings.md`, made by `make crossings` from
+commit 6cb0b4b. Every row of `signoff/narrowgm.toml` that these benches
+feed is met at every crossing but one, and every code stays at least 9
+codes from either end of the DAC. At ss_hot_rhigh_lv (ss, 1.08 V, 125 C,
+high rppd and rsil) `strongarm_offset` stopped, because in two trials of
+its search the latch had not resolved 19 ns after the clock, so that
+corner has no comparator offset or clock-low current. Those trials lie
+within a few uV of the trip point, where the latch starts from near
+balance. In the whole circuit at that crossing the trim ends on code 28,
+one below the sensor's static crossing, as at every locked corner. The
+miss is listed in `signoff/pending`. The off current of the sensor and
+comparator is leakage, largest at 125 C and 1.32 V with ff transistors;
+the comparator's share is read with its clock held low, as logic_io holds
+it while sense_en is low (`doc/failures.rst`).
 
-A 30-sample mismatch run of the sensor at tt (`make sensor-mismatch`,
-`records/sensor_mismatch.txt`) gives a sigma of 2.33% of the mean for M1's
-gm at the code that the sensor picks on the extracted core, against the
-2.5% budget, with the code from 19 to 26. With the earlier 50 mV step the
-same run gave 2.87% (3.79% on the schematic, where each of the eight MA
-and MB instances draws one channel length and the extraction gives every
-finger its own); the MA against MB threshold draw over the step was about
-2.4% of it. The step is now 66 mV, with Istep and Icmp grown together so
-that the gm target stays put (`doc/failures.rst` lists the three
-attempts). Through S21's dependence on gm (about gm^0.65) this sigma is
-about 0.13 dB, inside the 0.3 dB mismatch budget.
+The sensed gm is recorded over 30 mismatch samples by `make
+sensor-mismatch` (`records/sensor_mismatch.txt`, made from commit
+6cb0b4b with the extracted core). The record takes the crossing through
+the clocked comparator (`benches/sensed_gm.py`): it trims by clocked
+trials, then finds by clocked trials the voltage of a probe source between
+node A and the comparator's input at which the comparator trips, at the
+trimmed code and at the code above, and interpolates M1's gm to the
+comparator's own trip point, so that the DAC's steps do not enter. A
+sample takes 116 to 166 CPU s.
+
+| Record | Budget | tt | ss_hot_rlow |
+|---|---|---|---|
+| sigma over mean of M1's gm at the clocked comparator's trip point | at most 2.5% | 2.24% | 2.68%, not met |
+| sigma over mean of M1's gm at the static crossing code, clock held low | at most 2.5% | 2.37% | |
+
+At tt the comparator adds little to the sensor's own spread. At
+ss_hot_rlow its offset sigma is above its 0.4 LSB share (row
+`comparator_offset_ss_hot`), and the record misses the budget by the
+same cause; both stand in `signoff/pending`. Through S21's dependence on
+gm (about gm^0.65) 2.24% is about 0.13 dB at tt, inside the 0.3 dB
+mismatch budget. The static figure includes the DAC's step, since it is
+M1's gm at the code where node A first rises above node B. With the
+earlier 50 mV step the static run gave 2.87% on the extracted core (3.79%
+on the schematic, where each of the eight MA and MB instances draws one
+channel length and the extraction gives every finger its own); the step
+is now 66 mV, with Istep and Icmp grown together so that the gm target
+stays put (`doc/failures.rst` lists the three attempts).
 
 ## CPU time
 
 Process CPU time of one run, as the bench reads it from the operating
 system, over every corner and sample of the `.ci/run` named under Results,
 each run on one thread with the other seven cores busy with runs of their
-own:
+own. The two decks were timed apart, at tt, by `signoff sim` of the same
+commit.
 
 | Run | Time | Budget |
 |---|---|---|
-| calibration (power-up transient 469 to 581 s, then the 64-code sweep) | 718 to 855 s | 4 CPU minutes, not met |
-| sparam (six SAR trials, .sp and .noise) | 33 to 45 s | 2 CPU minutes |
-| sparam_fixed | 4.6 to 9.6 s | |
-| model (block runs, fits, transistor trim and the model) | 70 to 99 s | |
-| logic (27 cases and the reset test) | 7.8 s | |
-| flow (OpenROAD, two threads, and OpenSTA) | 77 s | |
-| drift | 114 s | |
-| retrim | 82 to 114 s | |
-| sensor_transfer | 32 to 36 s | |
+| calibration (power-up transient 279 to 351 s, then the 64-code sweep) | 524 to 655 s | 4 CPU minutes, not met |
+| sparam (six SAR trials, .sp and .noise) | 35 to 48 s | 2 CPU minutes |
+| sparam_fixed | 4.0 to 9.2 s | |
+| model (block runs, fits, transistor trim and the model) | 69 to 99 s | |
+| retrim | 101 to 123 s | |
+| drift | 79 s | |
+| sensor_transfer | 25 to 32 s | |
+| logic (27 cases and the reset test) | 7.3 s | |
+| strongarm_offset (one clock edge a trial, two common modes) | 16 s at tt | |
+| dac_dnl (64 operating points) | 5.1 s at tt | |
 
-The extracted core has one device a finger, 598 in place of 49, which
-makes every run three to four times slower than on the schematic, where a
-calibration run took 169 s at tt, and device evaluation is 92% of a
-calibration run. Trials that start their clock at 1 ns and read at
-21.5 ns, a sweep that alters the code sources in place and a power-up that
-releases reset at the end of the supply ramp cut the calibration run by
-about a fifth. ngspice sets its truncation factor trtol to 1 for a circuit
-with XSPICE devices; a power-up at 7 took 323 to 382 s in the CI run of
-0f49052, but two of its ten mismatch samples stopped on "timestep too
-small", so the power-up stays at 1 (`doc/failures.rst`). The calibration
-budget is listed in `signoff/pending`. The whole `.ci/run` took 43
-minutes on 8 cores, against the aim of 30.
+A calibration run evaluates 650 of the kit's devices (PSP transistors and
+resistors, counted in ngspice's expanded listing of the tt deck): the 470
+fingers of the extracted core, 51 devices of the comparator, 39 of the
+sensor, 64 in the logic_io standard cells, 19 in the DAC and 6 in bias_ref
+and lna_passives. Besides them it holds 98 capacitors and the controller's
+three XSPICE devices. Device evaluation is about 92% of a run, so the cost
+follows devices times time points.
+
+What this revision did for the calibration run, each step timed at tt:
+
+| Step | Calibration run at tt |
+|---|---|
+| as signed off (598 core fingers, 59-cycle search) | 776 s |
+| 31-cycle search, charge-balanced iref line, shorter trials and tone window | 605 s |
+| cascodes in 5 um fingers (470 core fingers) | 424 s |
+| three-preamp comparator with iref-biased tails | 602 s |
+
+The comparator's larger stages switch at every clock edge, and a trial's
+time points gather at the clock edge, at the latch and at the falling edge,
+so the comparator that meets the offset rows at tt and ss_cold_rlow costs
+about 40% of the run. The sweep's 64 trials take about half of every run.
+`doc/failures.rst` lists the attempts, and the 240 s budget stands in
+`signoff/pending`. The whole `.ci/run` took 30 minutes 15 s on 8 cores and
+204 CPU minutes, against the aims of 30 minutes and 200 CPU minutes; for
+its first 15 minutes three calibration runs outside it shared the machine.
+`dac_dnl` and `strongarm_offset` now run only what their rows read, so
+their 50 runs (15 and 35) take about 11 CPU minutes, where the old decks
+took 181.8 s and 157.7 s a run at tt.
 
 ## Set-up and use
 
@@ -360,7 +437,8 @@ compiles the model with OpenVAF and draws the core into `build/layout/lna_core.g
 
 `make sparam CORNER=ss_hot_rlow` runs one small-signal bench at one
 corner. The records outside CI are `make crossings`, `make
-sensor-mismatch`, `make retrim-pairings` and `make model-sweep`. `make
+sensor-mismatch`, `make retrim-pairings` and `make model-sweep`, and
+`RECORD_JOBS=N` runs N samples of a mismatch record at once. `make
 flow` places and routes the controller into `build/flow`, `make
 layout-picture` draws the core's picture again, and `python3
 doc/curves.py` draws the datasheet's curves from the output of `signoff
@@ -376,25 +454,28 @@ corner and sample on the extracted core and holds each figure to the
 specification's limits. `signoff run signoff/core.toml` judges the drawn
 core alone: DRC, LVS, extraction and its own rows. The last line of a run
 is the verdict, and only SIGNOFF PASS is signed off. In the clean-clone
-`.ci/run` of commit 48b4706 the verdict was SIGNOFF PASS for `core` and
-SIGNOFF PASS for `narrowgm`, with every planted fault caught. Every part
-of the specification is built. `signoff/pending` holds one project
-budget still missed, the CPU time of a calibration run, with its best
-figure; its three attempts are in `doc/failures.rst`.
+`.ci/run` of commit e06b84b the verdict was SIGNOFF PASS for `core` and
+SIGNOFF OPEN for `narrowgm`, with every planted fault caught. Every part
+of the specification is built, and every locked row is met. The design is
+not signed off while `signoff/pending` holds rows: the comparator's offset
+sigma at ss_hot_rlow (0.385 and 0.405 mV against 0.34 mV, two project
+rows), and the CPU time of a calibration run and of the whole CI, with
+their best figures. Their attempts are in `doc/failures.rst`.
 
 The planted faults are patches in `tests/faults/`, each a slip a designer
 could make, which signoff applies to a copy of the project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `m1_source_on_ties` | the M1 source strap drawn from tie column to tie column, onto the ties | LVS of `signoff/core.toml` (src shorted to the substrate) |
+| `m1_source_on_ties` | the M1 source bus drawn from ring to ring, onto the ring's vias | LVS of `signoff/core.toml` (src shorted to vss) |
+| `replicas_outside` | the input rows drawn in the old order, MA MA MB MB outside the ten M1 units | rows `replica_a_second_moment` and `replica_b_second_moment` of `signoff/core.toml` (639.9% and 319.9% against 1%) |
 | `icmp_sink_one_finger_short` | the Icmp sink drawn with 65 iref diode fingers instead of 66 | row `sensor_ratio` at every corner (Icmp / Istep 48.92 to 49.34) |
-| `rl_half_length` | RL drawn with half its length, about 98 ohm | row `s21` at four corners (11.30 to 12.06 dB); the model's S21 falls with the transistors' (11.83 against 11.67 dB at tt, `signoff sim` of the patched copy before the sensor's step grew), because the model reads RL from lna_passives |
+| `rl_half_length` | RL drawn with half its length, about 98 ohm | row `s21` at every corner (11.32 to 11.97 dB); the model's S21 falls with the transistors' (11.83 against 11.67 dB at tt, `signoff sim` of the patched copy before the sensor's step grew), because the model reads RL from lna_passives |
 | `trial_bit_kept_on_cmp_high` | the controller keeps the trial bit when cmp is high | row `logic_failures` (76 failed checks in a run of the patched copy) |
 
-In the CI run named under Results signoff caught all four: the three of
-`signoff/narrowgm.toml` with the figures above, and `m1_source_on_ties` in
-LVS of `signoff/core.toml`.
+In the CI run named under Results signoff caught all five: the three of
+`signoff/narrowgm.toml` with the figures above, and the two of
+`signoff/core.toml`.
 
 ## Benches
 
@@ -405,11 +486,12 @@ LVS of `signoff/core.toml`.
 | calibration | command | vdd ramp, reset release, SAR search by the controller in d_cosim, sensor off, 1.5 GHz tone, and a 64-code sweep of the same circuit |
 | drift | command | trim, then `delvto` of 60 mV on the inner instances of M1, MA and MB found by their gate nets, trim again |
 | retrim | command | trim at the corner, hold the code at the other supply and temperature extremes, trim again at the other temperature |
-| dac_dnl | deck | DAC current at every code with its real load, DNL, INL, compliance and the major-carry transient |
+| dac_dnl | deck | DAC current at every code with its real load, DNL, INL and compliance |
 | sensor_transfer | command | sensor operating point at the crossing and at code 63, step, Icmp, off current and vbias step, with M1, the replicas and their cascodes found by their nets in the netlist given |
-| strongarm_offset | deck | comparator offset by binary search, decision time and clock-low current |
+| sensed_gm | command, records only | trim by clocked trials, then the comparator's trip found through a probe source at its input at the trimmed code and the code above, and M1's gm interpolated to it |
+| strongarm_offset | deck | comparator offset by a binary search of single clock edges at two common modes, decision time, output crossings and clock-low current, with the tails biased from an iref diode |
 | core_gate_cap | deck, core.toml | gate-port capacitance of lna_core at 1.5 GHz, biased at code 20 |
-| layout_rules | command, core.toml | centroids, substrate tie distance and wide-metal spacing measured on the GDS |
+| layout_rules | command, core.toml | centroids, second moments, substrate tie distance and wide-metal spacing measured on the GDS |
 | model | command | block runs at the corner, the model's fit, the transistor trim, .sp and .noise of both, two-tone IIP3 of the model |
 | logic | command, no corners | sar_ctrl in d_cosim around the model over 27 supply, temperature and iref cases, stuck comparators, and the Icarus reset test |
 | flow | command, no corners | the stock OpenROAD flow on sar_ctrl, then OpenSTA at the slow and fast Liberty corners |
@@ -483,18 +565,24 @@ temperature (row `retrim_recovered`).
   66 mV in place of 50 mV while Icmp / Istep stays 50 and the gm target
   (25 / Rstep) stays put. Over 50 mV the MA against MB threshold draw left
   the sensed gm's sigma at 2.87% against 2.5%.
-- The comparator has two resistor-loaded preamps ahead of the StrongARM
-  latch, whose clock is delayed by about 10 ns. A latch alone missed the
-  offset budget about fivefold with the inputs near vdd.
+- The comparator has three resistor-loaded preamps ahead of the StrongARM
+  latch, whose clock is delayed by 8.1 to 10.5 ns. A latch alone missed
+  the offset budget about fivefold with the inputs near vdd, and two
+  preamps with iref-biased tails missed it about twofold at ss_hot_rlow.
+  The tails are mirrors of the iref diode behind a 20 kohm and 12 pF filter,
+  switched by thick-oxide devices, because thin ones of the width needed
+  leaked 2.2 uA at ff_hot_rhigh with the clock low.
+- A device with its source and drain on sense_enb and its gate on the iref
+  line balances the channel charge that the Icmp mirror takes from the line
+  when the sensor powers down.
 - A 6 pF cmim on each comparator input holds the clock kick off the
   sensor nodes.
-- In the drawn input rows the MA and MB units stand in pairs (MA MA MB MB
-  on either side of M1) rather than alternating one by one, which halves
-  the pieces of each replica net. The rows are mirror-symmetric, so the
-  centroids still coincide.
-- The search takes 59 clock cycles from the reset release, where the plan
-  counted 58: two synchroniser edges, one edge out of idle, eight settle
-  cycles and six trials of eight.
+- Each drawn input row has a spare unit with every terminal on vss. With
+  18 equal units a row no order brings the second moments of MA and MB
+  within 1% of M1's (1.1% at best), and 19 slots reach 0.22%.
+- The search takes 31 clock cycles from the reset release, where the plan
+  aimed at 40: two synchroniser edges, one edge out of idle, four settle
+  cycles and six trials of four.
 
 The datasheet is `doc/datasheet.rst`. The failures behind these changes are in `doc/failures.rst`, and the
 review's findings with the runs that cover them in `doc/design_review.rst`.
