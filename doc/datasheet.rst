@@ -393,6 +393,7 @@ Verification status
 signoff/narrowgm.toml`` SIGNOFF OPEN in the CI run named above, and only
 SIGNOFF PASS is signed off. Every locked row is met. ``signoff/pending``
 lists what is still missed: the comparator's offset sigma at ss_hot_rlow
-(two project rows), the CPU time of a calibration run (524 to 655 s in
-that run against the plan's 240 s) and that of the whole CI run, with
+(two project rows), the sensed gm's sigma at ss_hot_rlow, a comparator
+bench that stops at one crossing, and the CPU time of a calibration run
+(431 to 543 s in the CI run of 5492008 against the plan's 240 s), with
 their attempts in ``doc/failures.rst``.

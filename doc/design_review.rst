@@ -368,8 +368,10 @@ operating points of the kit's models.
        in place of 598. The search takes 31 cycles in place of 59, trials
        read at 18 ns, and ``dac_dnl`` and ``strongarm_offset`` run only
        what their rows read (6.6 s and 14.7 s a run, from 181.8 s and
-       157.7 s). A calibration run still takes 539 to 602 s at the
-       corners run, against 240 s, and stands in ``signoff/pending``.
+       157.7 s). A calibration run still takes 431 to 543 s in the CI
+       run of 5492008, against 240 s, and stands in
+       ``signoff/pending``. That whole CI run took 21 minutes 48 s and
+       160 CPU minutes on 8 cores.
      - CPU time of every bench and the devices of a calibration run in
        the README.
    * - PR3-2

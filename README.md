@@ -375,21 +375,22 @@ stays put (`doc/failures.rst` lists the three attempts).
 ## CPU time
 
 Process CPU time of one run, as the bench reads it from the operating
-system, over every corner and sample of the `.ci/run` named under Results,
-each run on one thread with the other seven cores busy with runs of their
-own. The two decks were timed apart, at tt, by `signoff sim` of the same
-commit.
+system, over every corner and sample of the clean-clone `.ci/run` of
+commit 5492008 (the same circuits and benches as the run named under
+Results, which gave the same figures), each run on one thread with the
+other seven cores busy with runs of their own. The two decks were timed
+apart, at tt, by `signoff sim` of e06b84b.
 
 | Run | Time | Budget |
 |---|---|---|
-| calibration (power-up transient 279 to 351 s, then the 64-code sweep) | 524 to 655 s | 4 CPU minutes, not met |
-| sparam (six SAR trials, .sp and .noise) | 35 to 48 s | 2 CPU minutes |
-| sparam_fixed | 4.0 to 9.2 s | |
-| model (block runs, fits, transistor trim and the model) | 69 to 99 s | |
-| retrim | 101 to 123 s | |
-| drift | 79 s | |
-| sensor_transfer | 25 to 32 s | |
-| logic (27 cases and the reset test) | 7.3 s | |
+| calibration (power-up transient 224 to 290 s, then the 64-code sweep) | 431 to 543 s | 4 CPU minutes, not met |
+| sparam (six SAR trials, .sp and .noise) | 30 to 41 s | 2 CPU minutes |
+| sparam_fixed | 3.9 to 8.6 s | |
+| model (block runs, fits, transistor trim and the model) | 55 to 76 s | |
+| retrim | 71 to 84 s | |
+| drift | 68 s | |
+| sensor_transfer | 21 to 25 s | |
+| logic (27 cases and the reset test) | 6.5 s | |
 | strongarm_offset (one clock edge a trial, two common modes) | 16 s at tt | |
 | dac_dnl (64 operating points) | 5.1 s at tt | |
 
@@ -415,9 +416,11 @@ time points gather at the clock edge, at the latch and at the falling edge,
 so the comparator that meets the offset rows at tt and ss_cold_rlow costs
 about 40% of the run. The sweep's 64 trials take about half of every run.
 `doc/failures.rst` lists the attempts, and the 240 s budget stands in
-`signoff/pending`. The whole `.ci/run` took 30 minutes 15 s on 8 cores and
-204 CPU minutes, against the aims of 30 minutes and 200 CPU minutes; for
-its first 15 minutes three calibration runs outside it shared the machine.
+`signoff/pending`. The whole `.ci/run` of 5492008 took 21 minutes 48 s on
+8 cores and 160 CPU minutes, within the aims of 30 minutes and 200 CPU
+minutes, and the fifteen calibration runs took 119 CPU minutes of it. The
+run of e06b84b took 30 minutes 15 s and 204 CPU minutes, because three
+calibration runs outside it shared the machine for its first 15 minutes.
 `dac_dnl` and `strongarm_offset` now run only what their rows read, so
 their 50 runs (15 and 35) take about 11 CPU minutes, where the old decks
 took 181.8 s and 157.7 s a run at tt.
@@ -459,8 +462,10 @@ SIGNOFF OPEN for `narrowgm`, with every planted fault caught. Every part
 of the specification is built, and every locked row is met. The design is
 not signed off while `signoff/pending` holds rows: the comparator's offset
 sigma at ss_hot_rlow (0.385 and 0.405 mV against 0.34 mV, two project
-rows), and the CPU time of a calibration run and of the whole CI, with
-their best figures. Their attempts are in `doc/failures.rst`.
+rows), the sensed gm's sigma at ss_hot_rlow (2.68% against 2.5%), the
+comparator bench that stops at the crossing ss_hot_rhigh_lv, and the CPU
+time of a calibration run, each with its best figure. Their attempts are
+in `doc/failures.rst`.
 
 The planted faults are patches in `tests/faults/`, each a slip a designer
 could make, which signoff applies to a copy of the project:
