@@ -28,8 +28,7 @@ def trip_search(name, half):
 
 
 def m1_gm(devices, name):
-    return ["alterparam vtrip = 0", "reset", "op",
-            f"let {name} = " + " + ".join(f"{device}[gm]" for device in devices["m1"])]
+    return ["alterparam vtrip = 0", "reset", "op", *sensor_transfer.total(name, devices["m1"], "gm")]
 
 
 def control(devices, half):
