@@ -61,7 +61,7 @@ def code_lines(vdd, bits=6):
 def sweep_deck(here):
     # alter rather than alterparam and reset, so that the netlist is not parsed again for every code,
     # and straight to gmin stepping, which every operating point of the sweep needs
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 0, "sense": 1}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 0, "sense": 1, "chop": 0}
     control = [
         "let code = 0",
         f"while code < {CODES}",

@@ -54,7 +54,7 @@ xdut c0 c1 c2 c3 c4 c5 cb0 cb1 cb2 cb3 cb4 cb5 vbp dac_out vdd 0 dac6
 vmeas dac_out vbias 0
 xcore gate src drain vcas vbias gate_a gate_b drain_a drain_b 0 lna_core
 xpas rfin gate src drain rfout vcas vbias vdd 0 lna_passives
-xsen vbias gate_a gate_b drain_a drain_b node_a node_b iref sen senb vdd 0 gm_sensor
+xsen vbias gate_a gate_b drain_a drain_b node_a node_b iref sen senb 0 vdd vdd 0 gm_sensor
 
 * rf ports terminated
 rsource rfin 0 50

@@ -91,7 +91,7 @@ def run():
     here = common.corner()
     devices = inner_devices(here.netlist)
     shift = alters(devices)
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0}
 
     # vectors made before the first analysis live in the const plot and stay visible
     control = ["let fresh = 0", *common.sar_control(here.vdd / 2)]

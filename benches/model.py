@@ -122,7 +122,7 @@ def run_blocks(here):
         if len(devices[role]) < least:
             raise common.BenchError(f"only {len(devices[role])} instances found for {role}")
 
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0}
     path = common.deck(here, "model_top", "tb_sensor.sp", params, top_control(devices))
     top_log = common.ngspice(path)
     points = read_rows(top_log, "top_point", TOP_FIELDS)
@@ -325,7 +325,7 @@ def model_figures(here):
 
 
 def run_transistors(here):
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0}
     control = common.sar_control(here.vdd / 2)
     control += transistor.small_signal(here, "trimmed", ["alterparam code = $&code"])
     log = common.ngspice(common.deck(here, "model_sparam", "tb_fixed_code.sp", params, control))

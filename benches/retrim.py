@@ -17,7 +17,7 @@ def other_extremes(here):
 def run():
     here = common.corner()
     temperature, supply = other_extremes(here)
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0}
 
     # trim here, hold the code at the other supply, then at the other temperature, then trim again there.
     # Both trims are the scripted search of common.sar_control through the comparator, not the

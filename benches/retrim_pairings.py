@@ -64,7 +64,7 @@ def worst(changes):
 
 def run():
     here = common.corner()
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0}
     path = common.deck(here, "retrim_pairings", "tb_fixed_code.sp", params, control(here))
     log = common.ngspice(path)
 

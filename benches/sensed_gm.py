@@ -80,7 +80,7 @@ def interpolate(figures):
 def run():
     here = common.corner()
     devices = drift.core_devices(here.netlist, sensor_transfer.ROLES)
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "vtrip": 0}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0, "vtrip": 0}
     path = common.deck(here, "sensed_gm", "tb_sensed_gm.sp", params, control(devices, here.vdd / 2))
     log = common.ngspice(path)
 

@@ -150,7 +150,7 @@ def read_figures(log):
 def run():
     here = common.corner()
     devices = drift.core_devices(here.netlist, ROLES)
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0}
     path = common.deck(here, "sensor_transfer", "tb_sensor.sp", params, control(devices))
     log = common.ngspice(path)
 

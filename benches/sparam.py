@@ -41,7 +41,7 @@ def run():
     args = parser.parse_args()
     here = common.corner()
 
-    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1}
+    params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0}
     if args.code is None:
         control = common.sar_control(here.vdd / 2)
         control += small_signal(here, "trimmed", ["alterparam code = $&code"])

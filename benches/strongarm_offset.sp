@@ -30,7 +30,8 @@ Vcm_b cm_b 0 {vcm}
 Rb cm_b inn {rsource}
 XCb inn 0 cap_cmim w=63u l=63u
 
-Xdut inp inn clk out iref vdd 0 strongarm
+Vsenb senb 0 0
+Xdut inp inn clk out vbp senb vdd 0 strongarm
 
 * The output latch is bistable and an unheld operating point can settle at its metastable
 * point, so every run starts from a seeded state.

@@ -23,4 +23,4 @@ vtone tone_s 0 dc 0 sin(0 {vtone} {ftone} {ttone})
 rsource tone_s rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vdd 0 iref code0 code1 code2 code3 code4 code5 sense_en clk cmp narrowgm
+xdut rfin rfout vdd 0 iref code0 code1 code2 code3 code4 code5 sense_en 0 sense_en clk cmp narrowgm

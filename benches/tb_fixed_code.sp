@@ -23,6 +23,12 @@ rc4 c4_s c4 100
 rc5 c5_s c5 100
 vsen sen_s 0 {sense*vsup}
 rsen sen_s sen 100
+vchop chop_s 0 {chop*vsup}
+rchop chop_s chop 100
+
+* strobe held high, so the comparator fires in every high phase
+vstrobe strobe_s 0 {vsup}
+rstrobe strobe_s strobe 100
 
 * 10 MHz clock, first high phase from 0.7 ns to 50.2 ns
 vclk clk_s 0 pulse(0 {vsup} 0.2n 0.5n 0.5n 49.5n 100n)
@@ -32,7 +38,7 @@ rclk clk_s clk 100
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen clk cmp narrowgm
+xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen chop strobe clk cmp narrowgm
 
 * The comparator's output latch is bistable and its operating point can fail to converge
 * unseeded; the first clock edge at 0.7 ns overwrites the seeded state.

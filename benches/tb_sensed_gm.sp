@@ -2,16 +2,16 @@
 
 * The top is wired as circuits/narrowgm.spice, except that the comparator's inp sits vtrip above
 * node a, so a search over vtrip finds the input at which the comparator trips.
-.subckt narrowgm_probe rfin rfout vdd vss iref code0 code1 code2 code3 code4 code5 sense_en clk cmp
-xio code0 code1 code2 code3 code4 code5 sense_en clk cmp_raw
+.subckt narrowgm_probe rfin rfout vdd vss iref code0 code1 code2 code3 code4 code5 sense_en chop strobe clk cmp
+xio code0 code1 code2 code3 code4 code5 sense_en chop strobe clk cmp_raw
 + dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcodeb0 dcodeb1 dcodeb2 dcodeb3 dcodeb4 dcodeb5
-+ sen senb clk_cmp cmp vdd vss logic_io
++ sen senb dchop dchopb clk_cmp cmp vdd vss logic_io
 xbias iref vbp vdd vss bias_ref
 xdac dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcodeb0 dcodeb1 dcodeb2 dcodeb3 dcodeb4 dcodeb5
 + vbp vbias vdd vss dac6
 xcore gate src drain vcas vbias gate_a gate_b drain_a drain_b vss lna_core
-xsen vbias gate_a gate_b drain_a drain_b node_a node_b iref sen senb vdd vss gm_sensor
-xcmp node_a_probe node_b clk_cmp cmp_raw iref vdd vss strongarm
+xsen vbias gate_a gate_b drain_a drain_b node_a node_b iref sen senb dchop dchopb vdd vss gm_sensor
+xcmp node_a_probe node_b clk_cmp cmp_raw vbp senb vdd vss strongarm
 vprobe node_a_probe node_a dc {vtrip}
 xpas rfin gate src drain rfout vcas vbias vdd vss lna_passives
 .ends narrowgm_probe
@@ -39,6 +39,12 @@ rc4 c4_s c4 100
 rc5 c5_s c5 100
 vsen sen_s 0 {sense*vsup}
 rsen sen_s sen 100
+vchop chop_s 0 {chop*vsup}
+rchop chop_s chop 100
+
+* strobe held high, so the comparator fires in every high phase
+vstrobe strobe_s 0 {vsup}
+rstrobe strobe_s strobe 100
 
 * 10 MHz clock, first high phase from 0.7 ns to 50.2 ns
 vclk clk_s 0 pulse(0 {vsup} 0.2n 0.5n 0.5n 49.5n 100n)
@@ -48,7 +54,7 @@ rclk clk_s clk 100
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen clk cmp narrowgm_probe
+xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen chop strobe clk cmp narrowgm_probe
 
 * The comparator's output latch is bistable and its operating point can fail to converge
 * unseeded; the first clock edge at 0.7 ns overwrites the seeded state.

@@ -22,16 +22,20 @@ rc4 c4_s c4 100
 rc5 c5_s c5 100
 vsen sen_s 0 {sense*vsup}
 rsen sen_s sen 100
+vchop chop_s 0 {chop*vsup}
+rchop chop_s chop 100
 
-* clock held low
+* strobe and clock held low
 vclk clk_s 0 0
 rclk clk_s clk 100
+vstrobe strobe_s 0 0
+rstrobe strobe_s strobe 100
 
 * rf ports in 50 ohm
 rin rfin 0 50
 rout rfout 0 50
 
-xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen clk cmp narrowgm
+xdut rfin rfout vdd 0 iref c0 c1 c2 c3 c4 c5 sen chop strobe clk cmp narrowgm
 ccmp cmp 0 5f
 
 * The output latch holds while clk is low. Its operating point is steered off the metastable

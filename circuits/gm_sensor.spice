@@ -1,4 +1,4 @@
-.subckt gm_sensor vbias gate_a gate_b drain_a drain_b node_a node_b vbn sense_en sense_enb vdd vss
+.subckt gm_sensor vbias gate_a gate_b drain_a drain_b node_a node_b vbn sense_en sense_enb chop chopb vdd vss
 
 * The step current is mirrored from a local pmos reference whose nmos feed sits at the same drain
 * voltage as the icmp mirror, so icmp against istep does not follow the dac's pmos line.

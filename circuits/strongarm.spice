@@ -1,11 +1,12 @@
-.subckt strongarm inp inn clk out vbn vdd vss
+.subckt strongarm inp inn clk out vbp sense_enb vdd vss
 
 * tail bias
-* The tail mirrors swing between off and saturation with the clock, and the charge they trade
-* would land on the iref line that also sets icmp. The gate line is filtered so that the line
-* sees only a slow share of it.
-XRF vbn tail_gate vss rhigh w=0.5u l=7.4u ; 20 kohm, 240 ns with xcf, settled before the first trial of a power-up
-XCF tail_gate vss cap_cmim w=90u l=90u ; 12 pf holds the tail gates within 4 mV at the clock edge
+* The tails take their gate from a diode of their own, fed from the pmos line of bias_ref
+* while the sensor is on, so their clock charge never reaches the iref line.
+XMPB feed vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ; four dac units, one iref
+XSPB tail_gate sense_enb feed vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; feed off after the search
+XMDB tail_gate tail_gate vss vss sg13_lv_nmos w=4u l=4u ng=1 ; iref diode density
+XCF tail_gate vss cap_cmim w=20u l=20u ; 600 ff holds the tail gates at the clock edge
 
 * first preamp
 * The inputs sit within 0.17 V of vdd, so a latch input pair leaves saturation
