@@ -1,5 +1,8 @@
+import numpy as np
+
 from benches import common
 from measure import raw, transient
+from measure.errors import MeasureError
 
 COSIM = common.ROOT / "build" / "cosim" / "sar_cosim.so"
 TONE_HZ = 1.5e9
@@ -8,18 +11,23 @@ PERIOD_S = 100e-9
 RAMP_S = 1.0e-6
 CLOCK_S = RAMP_S
 CODES = 64
+BITS = 6
+
+# controller counts, as in rtl/sar_ctrl.sv
+SETTLE_CYCLES = 6
+CHOP_SETTLE_CYCLES = 4
+HOLD_CYCLES = 4
 
 # reset is released in the middle of the first low phase of the clock, so that no edge
 # lies near it and every edge counted from it reaches the controller
 RELEASE_S = CLOCK_S + 0.75 * PERIOD_S
 
-# done rises on the 31st edge after the release: two synchroniser edges, one out of idle, four
-# settle edges and six trials of four
-CYCLES = 31
+# two synchroniser edges and one out of idle, the settle, pass 1, the chop settle and pass 2
+CYCLES = 3 + SETTLE_CYCLES + BITS * HOLD_CYCLES + CHOP_SETTLE_CYCLES + BITS * HOLD_CYCLES
 DONE_S = CLOCK_S + CYCLES * PERIOD_S
 
-# the supply current dips by up to 3.4% as the sensor powers down and moves by at most 0.03%
-# from one clock period to the next 0.6 us later at every corner, so the tone waits that long
+# the supply current dips as the sensor powers down and moves by at most 0.03% from one clock
+# period to the next 0.6 us later at every corner, so the tone waits that long
 TONE_S = DONE_S + 0.6e-6
 
 # six periods of the tone from 8 ns read the same gain within 0.001 dB as fifteen from 11 ns
@@ -31,6 +39,10 @@ WINDOW_S = (TONE_S + 8e-9, TONE_S + 12e-9)
 IDLE_WINDOWS = ((TONE_S - 2 * PERIOD_S, TONE_S - PERIOD_S), (TONE_S - PERIOD_S, TONE_S))
 SETTLED = 0.005
 
+# the latch of the comparator fires on this net's rising edge, a fixed delay after its clock
+LATCH_CLOCK = "v(xdut.xcmp.latch_clk)"
+SENSOR = ("v(xdut.node_a)", "v(xdut.node_b)")
+
 
 def calibration_deck(here):
     if not COSIM.is_file():
@@ -39,17 +51,19 @@ def calibration_deck(here):
               "trelease": f"{RELEASE_S:g}", "vtone": f"{TONE_V:g}", "ftone": f"{TONE_HZ:g}",
               "ttone": f"{TONE_S:g}"}
     model = f'.model sar_ctrl d_cosim simulation="{COSIM}" delay=500p'
+    saved = ["v(clk)", "v(done)", "v(vdd)", "i(vsupply)", "v(rfout)", "v(sense_en)", "v(chop)", "v(cmp)",
+             *(f"v(code{bit})" for bit in range(BITS)), LATCH_CLOCK, *SENSOR]
     # ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices, and the power-up keeps 1:
     # at 7 two of ten mismatch samples at tt stopped on a time step too small (doc/failures.rst).
     control = [
-        "save v(clk) v(done) v(vdd) i(vsupply) v(rfout) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(sense_en)",
+        "save " + " ".join(saved),
         f"tran 0.1n {STOP_S:g} 0 5n",
         f"write {here.folder}/calibration.raw",
     ]
     return common.deck(here, "calibration", "tb_calibration.sp", params, control, extra=[model])
 
 
-def code_lines(vdd, bits=6):
+def code_lines(vdd, bits=BITS):
     """Set the code sources of tb_fixed_code.sp from the vector code, without a reset."""
     lines = []
     for bit in range(bits):
@@ -59,19 +73,88 @@ def code_lines(vdd, bits=6):
 
 
 def sweep_deck(here):
-    # alter rather than alterparam and reset, so that the netlist is not parsed again for every code,
-    # and straight to gmin stepping, which every operating point of the sweep needs
+    # Operating points with the clock held low, so the comparator takes no part. alter rather than
+    # alterparam and reset, so that the netlist is not parsed again for every code, and straight to
+    # gmin stepping, which every operating point of the sweep needs.
     params = {"vsup": here.vdd, "iref": here.iref, "code": 0, "sense": 1, "chop": 0}
-    control = [
-        "let code = 0",
-        f"while code < {CODES}",
-        *code_lines(here.vdd),
-        *common.TRIAL,
-        "echo sweep $&code $&decision",
-        "let code = code + 1",
-        "end",
-    ]
+    control = []
+    for chop in (0, 1):
+        control += [
+            f"alter vchop dc = {chop * here.vdd}",
+            "let code = 0",
+            f"while code < {CODES}",
+            *code_lines(here.vdd),
+            "op",
+            f"let diff = {SENSOR[0]} - {SENSOR[1]}",
+            f"echo sweep {chop} $&code $&diff",
+            "let code = code + 1",
+            "end",
+        ]
     return common.deck(here, "sweep", "tb_fixed_code.sp", params, control, extra=[".option noopiter"])
+
+
+def parse_sweep(log):
+    """Node a less node b at every code, for chop low and chop high."""
+    sweeps = {0: {}, 1: {}}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "sweep":
+            try:
+                chop, code, diff = int(fields[1]), int(round(float(fields[2]))), float(fields[3])
+            except ValueError:
+                raise common.BenchError(f"unreadable sweep line: {line.strip()}") from None
+            if chop not in sweeps or code in sweeps[chop]:
+                raise common.BenchError(f"unexpected sweep line: {line.strip()}")
+            sweeps[chop][code] = diff
+    for chop, values in sweeps.items():
+        if sorted(values) != list(range(CODES)):
+            raise common.BenchError(f"the sweep printed {len(values)} of {CODES} codes with chop {chop}")
+    return {chop: np.array([values[code] for code in range(CODES)]) for chop, values in sweeps.items()}
+
+
+def sweep_codes(sweeps):
+    """Each phase's crossing code: the largest code at which gm reads below target, before the first
+    one above. With chop high the sensor's signal is reversed."""
+    codes, crossings = [], 0
+    for chop in (0, 1):
+        above = (sweeps[chop] > 0) if chop == 0 else (sweeps[chop] < 0)
+        try:
+            code, count = transient.sweep_pick(list(range(CODES)), above.astype(int))
+        except MeasureError as error:
+            raise common.BenchError(f"chop {chop}: {error}") from None
+        codes.append(code)
+        crossings += count
+    return codes, crossings
+
+
+def firings(t, data, vdd):
+    """Each comparator firing: the latch's moment, the code and chop then, cmp at the next clock edge,
+    and node a less node b at the moment the latch fired."""
+    fired = transient.crossings(t, data[LATCH_CLOCK], vdd / 2, "rise")
+    edges = transient.crossings(t, data["v(clk)"], vdd / 2, "rise")
+    bits = [data[f"v(code{bit})"] for bit in range(BITS)]
+    diff = data[SENSOR[0]] - data[SENSOR[1]]
+    trials = []
+    for moment in fired:
+        later = edges[edges > moment]
+        if len(later) == 0:
+            raise common.BenchError(f"the comparator fired at {moment:g} s with no clock edge after it")
+        # cmp is read just before the edge that samples it, the code and chop just before the firing
+        sample = later[0] - 1e-9
+        trials.append((moment, transient.code_at(t, bits, moment, vdd),
+                       transient.level_at(t, data["v(chop)"], moment, vdd),
+                       transient.level_at(t, data["v(cmp)"], sample, vdd),
+                       float(np.interp(moment, t, diff))))
+    return trials
+
+
+def settling(trials, sweeps, codes):
+    """Error of node a less node b at each firing against the static sweep at the same code and
+    phase, in LSB of that phase's signal at its crossing."""
+    lsb = {chop: abs(sweeps[chop][code + 1] - sweeps[chop][code]) for chop, code in zip((0, 1), codes)}
+    errors = [abs(diff - sweeps[chop][code]) / lsb[chop] for _, code, chop, _, diff in trials]
+    first = [errors[0], errors[BITS]]
+    return max(first), max(errors), lsb
 
 
 def power_up(here):
@@ -86,10 +169,12 @@ def power_up(here):
     done_at = transient.first_crossing(t, data["v(done)"], vdd / 2, "rise")
     if done_at > IDLE_WINDOWS[0][0]:
         raise common.BenchError(f"done rose at {done_at:g} s, after the power window started")
-    bits = [data[f"v(code{bit})"] for bit in range(6)]
+    bits = [data[f"v(code{bit})"] for bit in range(BITS)]
     code = transient.code_at(t, bits, TONE_S, vdd)
     if transient.level_at(t, data["v(sense_en)"], TONE_S, vdd):
         raise common.BenchError("sense_en is still high after done")
+    if transient.level_at(t, data["v(chop)"], TONE_S, vdd):
+        raise common.BenchError("chop is still high after done")
 
     current = -data["i(vsupply)"]
     first, second = (transient.mean_value(t, current, *window) for window in IDLE_WINDOWS)
@@ -104,21 +189,14 @@ def power_up(here):
     }
     amplitude = transient.tone_amplitude(t, data["v(rfout)"], TONE_HZ, *WINDOW_S)
     figures["tone_gain_db"] = transient.transducer_gain_db(amplitude, TONE_V)
-    return figures, log
+    return figures, firings(t, data, vdd), log
 
 
 def sweep(here):
     log = common.ngspice(sweep_deck(here))
-    codes, decisions = [], []
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "sweep":
-            codes.append(int(round(float(fields[1]))))
-            decisions.append(1 if float(fields[2]) > here.vdd / 2 else 0)
-    if len(codes) != CODES:
-        raise common.BenchError(f"the sweep printed {len(codes)} of {CODES} decisions")
-    picked, crossings = transient.sweep_pick(codes, decisions)
-    return picked, crossings, log
+    sweeps = parse_sweep(log)
+    codes, crossings = sweep_codes(sweeps)
+    return sweeps, codes, crossings, log
 
 
 def check_settled(before, last):
@@ -130,17 +208,36 @@ def check_settled(before, last):
 
 def run():
     here = common.corner()
-    figures, log = power_up(here)
-    picked, crossings, sweep_log = sweep(here)
+    figures, trials, log = power_up(here)
+    sweeps, codes, crossings, sweep_log = sweep(here)
+    try:
+        low, high = transient.pass_codes([(code, chop, cmp) for _, code, chop, cmp, _ in trials], BITS)
+    except MeasureError as error:
+        raise common.BenchError(f"search: {error}") from None
+
+    picked = common.held_code(*codes)
+    figures["code_pass_low"] = low
+    figures["code_pass_high"] = high
     figures["sweep_code"] = picked
+    figures["sweep_code_low"] = codes[0]
+    figures["sweep_code_high"] = codes[1]
     figures["sweep_crossings"] = crossings
     figures["code_error_lsb"] = abs(figures["code"] - picked)
+    first, worst, lsb = settling(trials, sweeps, codes)
+    figures["first_decision_error_lsb"] = first
+    figures["decision_error_max_lsb"] = worst
+    figures["mv_per_lsb_low"] = 1e3 * lsb[0]
+    figures["mv_per_lsb_high"] = 1e3 * lsb[1]
     figures["cpu_s"] = common.cpu_seconds(log) + common.cpu_seconds(sweep_log)
     figures["cpu_power_up_s"] = common.cpu_seconds(log)
     figures["ngspice_s"] = common.ngspice_seconds(log) + common.ngspice_seconds(sweep_log)
     common.report(figures)
-    common.check_code(figures["code"])
-    common.check_code(picked)
+
+    if figures["code"] != common.held_code(low, high):
+        raise common.BenchError(f"the held code {figures['code']} is not the rounding of the pass codes "
+                                f"{low} and {high}")
+    for value in (figures["code"], low, high, picked, *codes):
+        common.check_code(value)
     check_settled(figures["idd_before_ma"], figures["idd_last_ma"])
 
 

@@ -135,8 +135,12 @@ TRIAL = [
 ]
 
 
-def sar_control(half, alters=(), bits=6, label="trimmed"):
+def search_pass(half, chop, alters=(), bits=6):
+    """One pass of the search. With chop high the sensor's signal is reversed, so a trial bit is kept
+    when the comparator reads high."""
+    keep = f"decision > {half}" if chop else f"decision < {half}"
     return [
+        f"alterparam chop = {chop}",
         "let code = 0",
         f"let weight = {2 ** (bits - 1)}",
         "while weight > 0.5",
@@ -145,14 +149,35 @@ def sar_control(half, alters=(), bits=6, label="trimmed"):
         "reset",
         *alters,
         *TRIAL,
-        "echo trial $&trial decision $&decision",
-        f"if decision < {half}",
+        f"echo trial $&trial chop {chop} decision $&decision",
+        f"if {keep}",
         "let code = trial",
         "end",
         "let weight = weight / 2",
         "end",
+    ]
+
+
+def sar_control(half, alters=(), bits=6, label="trimmed"):
+    """The controller's chopped search: both passes, then the two pass codes rounded half up."""
+    # string variables outlive the plots of the analyses that follow
+    lines = search_pass(half, 0, alters, bits)
+    lines += ['set pass_low_text = "$&code"']
+    lines += search_pass(half, 1, alters, bits)
+    lines += [
+        'set pass_high_text = "$&code"',
+        "let code = floor(($pass_low_text + $pass_high_text + 1) / 2)",
+        "alterparam chop = 0",
+        f"echo {label}_pass_low $pass_low_text",
+        f"echo {label}_pass_high $pass_high_text",
         f"echo {label} $&code",
     ]
+    return lines
+
+
+def held_code(low, high):
+    """The controller's rounding of the two pass codes, half up."""
+    return (low + high + 1) // 2
 
 
 def printed_figures(log, names, run):
@@ -167,10 +192,15 @@ def printed_figures(log, names, run):
 
 
 def trimmed_code(log, label="trimmed"):
-    found = re.findall(rf"^{label}\s+([0-9.eE+-]+)", log, flags=re.M)
+    found = re.findall(rf"^{label}\s+([0-9.eE+-]+)\s*$", log, flags=re.M)
     if not found:
         raise BenchError(f"the trim printed no code under '{label}'")
     return int(round(float(found[-1])))
+
+
+def pass_codes(log, label="trimmed"):
+    """The codes of the two passes that the held code under label was made from."""
+    return trimmed_code(log, f"{label}_pass_low"), trimmed_code(log, f"{label}_pass_high")
 
 
 def check_code(code, bits=6):

@@ -1,10 +1,15 @@
+import numpy as np
+
 from benches import common, drift, sensor_transfer
 
-# A trip searched over this range at this many steps is found to 16 uV, under 2% of an LSB.
-TRIP_RANGE_V = 4e-3
-TRIP_STEPS = 9
+# The trip lies between 0 and one LSB (at most 1.3 mV at the record corners), so a search over
+# this range at this many steps finds it to 16 uV, under 2% of an LSB.
+TRIP_RANGE_V = 2e-3
+TRIP_STEPS = 8
+PHASES = ("", "_chop")
 
-FIGURES = ("trip_below_mv", "trip_above_mv", "m1_gm_below_ms", "m1_gm_above_ms", "vbn_kick_mv")
+FIGURES = tuple(f"{name}{suffix}" for suffix in PHASES
+                for name in ("trip_below_mv", "trip_above_mv", "m1_gm_below_ms", "m1_gm_above_ms"))
 
 
 def trip_search(name, half):
@@ -33,29 +38,25 @@ def m1_gm(devices, name):
 
 def control(devices, half):
     # vectors kept across analyses are made first, in the const plot
-    kept = ["below", "above", "trip_below", "trip_above", "gm_below", "gm_above",
-            "low", "high", "middle", "vbn_kick"]
+    kept = ["below", "above", "low", "high", "middle"]
+    kept += [f"{name}{suffix}" for suffix in PHASES
+             for name in ("trip_below", "trip_above", "gm_below", "gm_above")]
     lines = ["set num_threads=1", *(f"let {name} = 0" for name in kept), "alterparam vtrip = 0"]
     lines += common.sar_control(half)
-    lines += ["let below = code", "let above = code + 1"]
 
-    # the code reading low and the one above it, each with its trip and m1's gm
-    for side in ("below", "above"):
-        lines += [f"alterparam code = $&{side}"]
-        lines += trip_search(f"trip_{side}", half)
-        lines += m1_gm(devices, f"gm_{side}")
-
-    # iref line at the clock edge, trimmed code, clock running
-    lines += ["alterparam code = $&below", "alterparam vtrip = 0", "reset", "save v(iref)", "tran 0.5n 22n",
-              "let vbn_kick = vecmax(abs(v(iref) - v(iref)[0])) * 1e3"]
-
-    lines += [
-        "let trip_below_mv = trip_below * 1e3",
-        "let trip_above_mv = trip_above * 1e3",
-        "let m1_gm_below_ms = gm_below * 1e3",
-        "let m1_gm_above_ms = gm_above * 1e3",
-        "let vbn_kick_mv = vbn_kick",
-    ]
+    # in each phase, the code reading below target and the one above it, each with its trip and m1's gm
+    for chop, (suffix, pass_code) in enumerate(zip(PHASES, ("$pass_low_text", "$pass_high_text"))):
+        lines += [f"alterparam chop = {chop}", f"let below = {pass_code}", "let above = below + 1"]
+        for side in ("below", "above"):
+            lines += [f"alterparam code = $&{side}"]
+            lines += trip_search(f"trip_{side}{suffix}", half)
+            lines += m1_gm(devices, f"gm_{side}{suffix}")
+        lines += [
+            f"let trip_below_mv{suffix} = trip_below{suffix} * 1e3",
+            f"let trip_above_mv{suffix} = trip_above{suffix} * 1e3",
+            f"let m1_gm_below_ms{suffix} = gm_below{suffix} * 1e3",
+            f"let m1_gm_above_ms{suffix} = gm_above{suffix} * 1e3",
+        ]
     lines += [f"echo {name} = $&{name}" for name in FIGURES]
     return lines
 
@@ -64,17 +65,33 @@ def read_figures(log):
     return common.printed_figures(log, FIGURES, "sensed gm")
 
 
-def interpolate(figures):
-    """M1's gm where the probe voltage for a trip crosses zero, between the codes below and above."""
-    below, above = figures["trip_below_mv"], figures["trip_above_mv"]
+def crossing(below, above, chop):
+    """Fraction of an LSB above the lower code at which the comparator's own trip lies.
+
+    The probe raises the comparator's inp. With chop low the lower code needs a positive probe to trip
+    and the upper one a negative probe; with chop high the signal is reversed, and so are the signs.
+    """
     limit = TRIP_RANGE_V * 1e3 * (1 - 2.0 ** -TRIP_STEPS)
     if max(abs(below), abs(above)) >= limit:
         raise common.BenchError(f"a trip lies at the edge of the +-{TRIP_RANGE_V * 1e3:g} mV search")
-    if not below > 0 > above:
-        raise common.BenchError(f"the trips {below:.4g} mV and {above:.4g} mV do not bracket the comparator's own trip")
-    fraction = below / (below - above)
-    gm_below, gm_above = figures["m1_gm_below_ms"], figures["m1_gm_above_ms"]
-    return gm_below + fraction * (gm_above - gm_below), fraction
+    sign = -1 if chop else 1
+    if not sign * below >= 0 >= sign * above or below == above:
+        raise common.BenchError(f"with chop {chop} the trips {below:.4g} mV and {above:.4g} mV do not "
+                                f"bracket the comparator's own trip")
+    return below / (below - above)
+
+
+def interpolate(figures, codes):
+    """M1's gm at the mean of the two phases' trip points, on the line through the gm of their codes."""
+    points, trips = {}, []
+    for chop, (suffix, code) in enumerate(zip(PHASES, codes)):
+        fraction = crossing(figures[f"trip_below_mv{suffix}"], figures[f"trip_above_mv{suffix}"], chop)
+        trips.append(code + fraction)
+        points[code] = figures[f"m1_gm_below_ms{suffix}"]
+        points[code + 1] = figures[f"m1_gm_above_ms{suffix}"]
+    sensed = sum(trips) / 2
+    known = sorted(points)
+    return float(np.interp(sensed, known, [points[code] for code in known])), trips
 
 
 def run():
@@ -85,11 +102,14 @@ def run():
     log = common.ngspice(path)
 
     code = common.trimmed_code(log)
-    common.check_code(code)
-    common.check_code(code + 1)
+    codes = common.pass_codes(log)
+    for value in (code, *codes, *(pass_code + 1 for pass_code in codes)):
+        common.check_code(value)
     figures = read_figures(log)
-    figures["m1_gm_interpolated_ms"], figures["trip_fraction"] = interpolate(figures)
+    figures["m1_gm_interpolated_ms"], (figures["trip_code_low"], figures["trip_code_high"]) = \
+        interpolate(figures, codes)
     figures["trimmed_code"] = code
+    figures["code_pass_low"], figures["code_pass_high"] = codes
     figures["cpu_s"] = common.cpu_seconds(log)
     common.report(figures)
 

@@ -53,11 +53,14 @@ def run():
     code = common.trimmed_code(log) if args.code is None else args.code
     result = figures(here, "trimmed")
     result["code"] = code
+    if args.code is None:
+        result["code_pass_low"], result["code_pass_high"] = common.pass_codes(log)
     result["cpu_s"] = common.cpu_seconds(log)
     result["ngspice_s"] = common.ngspice_seconds(log)
     common.report(result)
     if args.code is None:
-        common.check_code(code)
+        for value in (code, result["code_pass_low"], result["code_pass_high"]):
+            common.check_code(value)
 
 
 if __name__ == "__main__":

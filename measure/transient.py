@@ -139,3 +139,29 @@ def sweep_pick(codes, decisions):
         state = "above" if decisions[0] else "below"
         raise MeasureError(f"no crossing in the sweep, every code decides {state} target")
     return int(codes[rising[0]]), len(rising)
+
+
+def pass_codes(trials, bits=6):
+    """Codes that the two passes of a chopped SAR search end on.
+
+    trials holds (code, chop, cmp) for each comparator firing in order. A trial bit is kept when cmp
+    reads low with chop low, or high with chop high, because chop reverses the sensor's signal.
+    """
+    if len(trials) != 2 * bits:
+        raise MeasureError(f"{len(trials)} comparator firings, not {2 * bits}")
+    codes = []
+    for number, chop in enumerate((0, 1)):
+        kept = 0
+        for index, (code, level, cmp) in enumerate(trials[number * bits:(number + 1) * bits]):
+            weight = 2 ** (bits - 1 - index)
+            if level != chop:
+                raise MeasureError(f"pass {number + 1}, trial {index + 1} ran with chop {level}")
+            if code != kept + weight:
+                raise MeasureError(f"pass {number + 1}, trial {index + 1} tried code {code}, "
+                                   f"not {kept + weight}")
+            if cmp not in (0, 1):
+                raise MeasureError(f"pass {number + 1}, trial {index + 1}: decision {cmp} is not 0 or 1")
+            if cmp == chop:
+                kept = code
+        codes.append(kept)
+    return tuple(codes)

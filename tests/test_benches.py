@@ -120,7 +120,10 @@ def test_calibration_timeline():
     phase = (calibration.RELEASE_S - calibration.CLOCK_S) % period
     assert phase == pytest.approx(0.75 * period)
     assert calibration.CLOCK_S >= calibration.RAMP_S
-    assert calibration.CYCLES == 3 + logic.SETTLE_CYCLES + 6 * logic.HOLD_CYCLES
+    assert (calibration.SETTLE_CYCLES, calibration.CHOP_SETTLE_CYCLES, calibration.HOLD_CYCLES) == \
+        (logic.SETTLE_CYCLES, logic.CHOP_SETTLE_CYCLES, logic.HOLD_CYCLES)
+    assert calibration.CYCLES == 3 + logic.SETTLE_CYCLES + logic.CHOP_SETTLE_CYCLES + 12 * logic.HOLD_CYCLES
+    assert calibration.CYCLES <= 64
     assert calibration.DONE_S < calibration.IDLE_WINDOWS[0][0] <= calibration.TONE_S - 2 * period
     assert calibration.IDLE_WINDOWS[1][1] == calibration.TONE_S
     assert calibration.WINDOW_S[1] <= calibration.STOP_S
@@ -158,3 +161,61 @@ def test_other_faults_still_fail_after_a_repeat():
     log = STOP + "trial repeated after a stop at 1e-8\nError: measure decision find(AT) : out of interval\n"
     with pytest.raises(common.BenchError, match="out of interval"):
         common.check_log(log, "sweep.sp")
+
+
+def sweep_log(low, high, lsb=1e-3):
+    """Node a less node b of a clean chopped sweep whose phases cross above the given codes."""
+    lines = []
+    for chop, code in ((0, low), (1, high)):
+        sign = 1 if chop == 0 else -1
+        lines += [f"sweep {chop} {index} {sign * lsb * (index - code - 0.5):.6e}" for index in range(64)]
+    return "\n".join(lines)
+
+
+def test_chopped_sweep_codes():
+    sweeps = calibration.parse_sweep(sweep_log(20, 23))
+    assert sweeps[0][20] == pytest.approx(-0.5e-3) and sweeps[1][23] == pytest.approx(0.5e-3)
+    assert calibration.sweep_codes(sweeps) == ([20, 23], 2)
+    assert calibration.sweep_codes(calibration.parse_sweep(sweep_log(23, 20))) == ([23, 20], 2)
+    assert common.held_code(20, 23) == 22 and common.held_code(23, 20) == 22 and common.held_code(20, 22) == 21
+
+
+def test_sweep_without_a_crossing_fails():
+    sweeps = calibration.parse_sweep(sweep_log(20, 23))
+    sweeps[1] = abs(sweeps[1])
+    with pytest.raises(common.BenchError, match="chop 1: no crossing"):
+        calibration.sweep_codes(sweeps)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda log: log.replace("sweep 1 40 ", "sweep 1 forty "), "unreadable"),
+    (lambda log: "\n".join(line for line in log.splitlines() if not line.startswith("sweep 0 63 ")), "63 of 64"),
+    (lambda log: log + "\nsweep 0 5 1e-3", "unexpected"),
+    (lambda log: log + "\nsweep 2 5 1e-3", "unexpected"),
+])
+def test_garbled_sweep_fails(change, message):
+    with pytest.raises(common.BenchError, match=message):
+        calibration.parse_sweep(change(sweep_log(20, 23)))
+
+
+def test_settling_against_the_static_sweep():
+    sweeps = calibration.parse_sweep(sweep_log(20, 23))
+    trials = [(0.0, 32, 0, 1, sweeps[0][32] + 0.05e-3), (0.0, 16, 0, 0, sweeps[0][16] - 0.02e-3)]
+    trials += [(0.0, 0, 0, 0, sweeps[0][0])] * 4
+    trials += [(0.0, 32, 1, 0, sweeps[1][32] - 0.3e-3), (0.0, 16, 1, 1, sweeps[1][16])]
+    trials += [(0.0, 0, 1, 0, sweeps[1][0])] * 4
+    first, worst, lsb = calibration.settling(trials, sweeps, [20, 23])
+    assert lsb == {0: pytest.approx(1e-3), 1: pytest.approx(1e-3)}
+    assert first == pytest.approx(0.3) and worst == pytest.approx(0.3)
+    trials[1] = (0.0, 16, 0, 0, sweeps[0][16] - 0.5e-3)
+    assert calibration.settling(trials, sweeps, [20, 23])[:2] == (pytest.approx(0.3), pytest.approx(0.5))
+
+
+def test_chopped_search_lines():
+    lines = common.sar_control(0.6)
+    assert lines.count("alterparam chop = 0") == 2 and lines.count("alterparam chop = 1") == 1
+    assert "if decision < 0.6" in lines and "if decision > 0.6" in lines
+    assert lines.index("if decision < 0.6") < lines.index("alterparam chop = 1") < lines.index("if decision > 0.6")
+    assert lines[-1] == "echo trimmed $&code"
+    log = "trimmed_pass_low 20\ntrimmed_pass_high 23\ntrimmed 22\n"
+    assert common.pass_codes(log) == (20, 23) and common.trimmed_code(log) == 22

@@ -185,3 +185,42 @@ def test_mean_value(clocked):
     assert transient.mean_value(t, np.full_like(t, 4.2e-3), 0.1e-6, 0.2e-6) == pytest.approx(4.2e-3)
     with pytest.raises(MeasureError, match="not inside the run"):
         transient.mean_value(t, v, 0.5e-6, 2e-6)
+
+
+def search(low, high, bits=6):
+    """Trials of a clean chopped search that ends on the given pass codes."""
+    trials = []
+    for chop, target in ((0, low), (1, high)):
+        kept = 0
+        for index in range(bits):
+            code = kept + 2 ** (bits - 1 - index)
+            below = code <= target
+            trials.append((code, chop, int(below) if chop else int(not below)))
+            if below:
+                kept = code
+    return trials
+
+
+@pytest.mark.parametrize("low, high", [(20, 23), (23, 20), (1, 62), (0, 63)])
+def test_pass_codes_known(low, high):
+    assert transient.pass_codes(search(low, high)) == (low, high)
+
+
+def test_pass_codes_unchopped_decision_in_pass_two():
+    # pass 2 read as pass 1 keeps the bits that should drop
+    trials = search(20, 22)
+    flipped = trials[:6] + [(code, chop, 1 - cmp) for code, chop, cmp in trials[6:]]
+    with pytest.raises(MeasureError, match="pass 2, trial 2 tried code 16"):
+        transient.pass_codes(flipped[:7] + [(16, 1, 0)] + flipped[8:])
+    assert transient.pass_codes(search(20, 22)[:6] + search(43, 43)[6:]) == (20, 43)
+
+
+@pytest.mark.parametrize("trials, message", [
+    (search(20, 22)[:11], "11 comparator firings"),
+    (search(20, 22)[:6] + [(32, 0, 1)] + search(20, 22)[7:], "ran with chop 0"),
+    (search(20, 22)[:2] + [(40, 0, 1)] + search(20, 22)[3:], "pass 1, trial 3 tried code 40, not 24"),
+    (search(20, 22)[:3] + [(20, 0, 2)] + search(20, 22)[4:], "not 0 or 1"),
+])
+def test_pass_codes_bad_searches_fail(trials, message):
+    with pytest.raises(MeasureError, match=message):
+        transient.pass_codes(trials)

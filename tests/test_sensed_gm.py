@@ -18,8 +18,9 @@ def instances(path, name):
 
 
 def figures(**changes):
-    values = {"trip_below_mv": 0.3, "trip_above_mv": -0.9, "m1_gm_below_ms": 50.0,
-              "m1_gm_above_ms": 52.0, "vbn_kick_mv": 0.01}
+    values = {"trip_below_mv": 0.3, "trip_above_mv": -0.9, "m1_gm_below_ms": 50.0, "m1_gm_above_ms": 52.0,
+              "trip_below_mv_chop": -0.6, "trip_above_mv_chop": 0.2, "m1_gm_below_ms_chop": 54.0,
+              "m1_gm_above_ms_chop": 56.0}
     values.update(changes)
     return values
 
@@ -37,38 +38,54 @@ def test_control_keeps_its_vectors_and_reads_every_m1_device():
     lines = sensed_gm.control(devices, 0.6)
     first_analysis = next(index for index, line in enumerate(lines) if line.startswith("tran"))
     made_first = {line.split()[1] for line in lines[:first_analysis] if line.startswith("let ")}
-    assert {"low", "high", "middle", "trip_below", "trip_above", "gm_below", "gm_above"} <= made_first
+    for suffix in ("", "_chop"):
+        assert {f"trip_below{suffix}", f"trip_above{suffix}", f"gm_below{suffix}", f"gm_above{suffix}"} <= made_first
+    assert {"low", "high", "middle"} <= made_first
 
     text = "\n".join(lines)
     for device in devices["m1"]:
-        assert text.count(f"{device}[gm]") == 2
-    assert text.count("alterparam vtrip = $&middle") == 2
+        assert text.count(f"{device}[gm]") == 4
+    assert text.count("alterparam vtrip = $&middle") == 4
+    assert lines.count("alterparam chop = 1") == 2
     blocks = [line for line in lines if line.startswith(("if ", "while ", "repeat "))]
     assert len(blocks) == lines.count("end")
 
 
-def test_interpolation_at_the_trip():
-    gm, fraction = sensed_gm.interpolate(figures())
-    assert fraction == pytest.approx(0.25)
-    assert gm == pytest.approx(50.5)
+def test_interpolation_at_the_mean_of_the_trips():
+    # chop low: trip at 20.25; chop high: trip at 22 + 0.6 / 0.8 = 22.75; mean 21.5
+    gm, trips = sensed_gm.interpolate(figures(), (20, 22))
+    assert trips == pytest.approx([20.25, 22.75])
+    assert gm == pytest.approx(53.0)
 
 
-@pytest.mark.parametrize("below, above", [(0.3, 0.1), (-0.2, -0.9), (0.0, -0.9)])
+def test_interpolation_in_both_orders():
+    gm, trips = sensed_gm.interpolate(figures(), (22, 20))
+    assert trips == pytest.approx([22.25, 20.75])
+    # gm 50 at 22, 52 at 23, 54 at 20, 56 at 21: 21.5 lies half way from 21 to 22
+    assert gm == pytest.approx(53.0)
+
+
+@pytest.mark.parametrize("below, above", [(0.3, 0.1), (-0.2, -0.9), (0.0, 0.0)])
 def test_trips_that_do_not_bracket_fail(below, above):
     with pytest.raises(common.BenchError, match="do not bracket"):
-        sensed_gm.interpolate(figures(trip_below_mv=below, trip_above_mv=above))
+        sensed_gm.interpolate(figures(trip_below_mv=below, trip_above_mv=above), (20, 22))
+
+
+def test_chopped_trips_of_the_unchopped_sign_fail():
+    with pytest.raises(common.BenchError, match="chop 1"):
+        sensed_gm.interpolate(figures(trip_below_mv_chop=0.6, trip_above_mv_chop=-0.2), (20, 22))
 
 
 def test_trip_at_the_edge_of_the_search_fails():
     with pytest.raises(common.BenchError, match="edge"):
-        sensed_gm.interpolate(figures(trip_below_mv=3.9922, trip_above_mv=-0.9))
+        sensed_gm.interpolate(figures(trip_below_mv=1.9922, trip_above_mv=-0.9), (20, 22))
 
 
 def test_figure_missing_fails():
     log = "\n".join(f"{name} = 1.5" for name in sensed_gm.FIGURES)
-    assert sensed_gm.read_figures(log)["vbn_kick_mv"] == 1.5
-    with pytest.raises(common.BenchError, match="no trip_above_mv"):
-        sensed_gm.read_figures(log.replace("trip_above_mv = 1.5", ""))
+    assert sensed_gm.read_figures(log)["trip_above_mv_chop"] == 1.5
+    with pytest.raises(common.BenchError, match="no trip_above_mv_chop"):
+        sensed_gm.read_figures(log.replace("trip_above_mv_chop = 1.5", ""))
 
 
 def test_offset_bench_prints_every_figure_its_rows_read():
