@@ -3,13 +3,13 @@ import numpy as np
 from benches import common, drift, sensor_transfer
 
 # The trip lies between 0 and one LSB (at most 1.3 mV at the record corners), so a search over
-# this range at this many steps finds it to 16 uV, under 2% of an LSB.
+# this range at this many steps finds it to 31 uV, under 3% of an LSB.
 TRIP_RANGE_V = 2e-3
-TRIP_STEPS = 8
+TRIP_STEPS = 7
 PHASES = ("", "_chop")
 
 FIGURES = tuple(f"{name}{suffix}" for suffix in PHASES
-                for name in ("trip_below_mv", "trip_above_mv", "m1_gm_below_ms", "m1_gm_above_ms"))
+                for name in ("trip_below_mv", "diff_below_mv", "diff_above_mv", "m1_gm_below_ms", "m1_gm_above_ms"))
 
 
 def trip_search(name, half):
@@ -32,28 +32,34 @@ def trip_search(name, half):
     ]
 
 
-def m1_gm(devices, name):
-    return ["alterparam vtrip = 0", "reset", "op", *sensor_transfer.total(name, devices["m1"], "gm")]
+def operating_point(devices, gm, diff):
+    """M1's gm and node a less node b at the current code, clock held low."""
+    return ["alterparam vtrip = 0", "reset", "op", *sensor_transfer.total(gm, devices["m1"], "gm"),
+            f"let {diff} = v(xdut.node_a) - v(xdut.node_b)"]
 
 
 def control(devices, half):
     # vectors kept across analyses are made first, in the const plot
     kept = ["below", "above", "low", "high", "middle"]
     kept += [f"{name}{suffix}" for suffix in PHASES
-             for name in ("trip_below", "trip_above", "gm_below", "gm_above")]
+             for name in ("trip_below", "diff_below", "diff_above", "gm_below", "gm_above")]
     lines = ["set num_threads=1", *(f"let {name} = 0" for name in kept), "alterparam vtrip = 0"]
     lines += common.sar_control(half)
 
-    # in each phase, the code reading below target and the one above it, each with its trip and m1's gm
+    # In each phase, the comparator's trip at the pass code, and m1's gm and the sensor's static
+    # difference there and one code above. The trip one code above is the trip less the static step,
+    # which saves a second search.
     for chop, (suffix, pass_code) in enumerate(zip(PHASES, ("$pass_low_text", "$pass_high_text"))):
-        lines += [f"alterparam chop = {chop}", f"let below = {pass_code}", "let above = below + 1"]
-        for side in ("below", "above"):
-            lines += [f"alterparam code = $&{side}"]
-            lines += trip_search(f"trip_{side}{suffix}", half)
-            lines += m1_gm(devices, f"gm_{side}{suffix}")
+        lines += [f"alterparam chop = {chop}", f"let below = {pass_code}", "let above = below + 1",
+                  "alterparam code = $&below"]
+        lines += trip_search(f"trip_below{suffix}", half)
+        lines += operating_point(devices, f"gm_below{suffix}", f"diff_below{suffix}")
+        lines += ["alterparam code = $&above"]
+        lines += operating_point(devices, f"gm_above{suffix}", f"diff_above{suffix}")
         lines += [
             f"let trip_below_mv{suffix} = trip_below{suffix} * 1e3",
-            f"let trip_above_mv{suffix} = trip_above{suffix} * 1e3",
+            f"let diff_below_mv{suffix} = diff_below{suffix} * 1e3",
+            f"let diff_above_mv{suffix} = diff_above{suffix} * 1e3",
             f"let m1_gm_below_ms{suffix} = gm_below{suffix} * 1e3",
             f"let m1_gm_above_ms{suffix} = gm_above{suffix} * 1e3",
         ]
@@ -65,27 +71,30 @@ def read_figures(log):
     return common.printed_figures(log, FIGURES, "sensed gm")
 
 
-def crossing(below, above, chop):
+def crossing(below, step, chop):
     """Fraction of an LSB above the lower code at which the comparator's own trip lies.
 
     The probe raises the comparator's inp. With chop low the lower code needs a positive probe to trip
-    and the upper one a negative probe; with chop high the signal is reversed, and so are the signs.
+    and the upper one, a step higher in node a less node b, a negative probe. With chop high the signal
+    is reversed, and so are the signs.
     """
     limit = TRIP_RANGE_V * 1e3 * (1 - 2.0 ** -TRIP_STEPS)
-    if max(abs(below), abs(above)) >= limit:
+    if abs(below) >= limit:
         raise common.BenchError(f"a trip lies at the edge of the +-{TRIP_RANGE_V * 1e3:g} mV search")
+    above = below - step
     sign = -1 if chop else 1
-    if not sign * below >= 0 >= sign * above or below == above:
+    if not sign * below >= 0 >= sign * above or step == 0:
         raise common.BenchError(f"with chop {chop} the trips {below:.4g} mV and {above:.4g} mV do not "
                                 f"bracket the comparator's own trip")
-    return below / (below - above)
+    return below / step
 
 
 def interpolate(figures, codes):
     """M1's gm at the mean of the two phases' trip points, on the line through the gm of their codes."""
     points, trips = {}, []
     for chop, (suffix, code) in enumerate(zip(PHASES, codes)):
-        fraction = crossing(figures[f"trip_below_mv{suffix}"], figures[f"trip_above_mv{suffix}"], chop)
+        step = figures[f"diff_above_mv{suffix}"] - figures[f"diff_below_mv{suffix}"]
+        fraction = crossing(figures[f"trip_below_mv{suffix}"], step, chop)
         trips.append(code + fraction)
         points[code] = figures[f"m1_gm_below_ms{suffix}"]
         points[code + 1] = figures[f"m1_gm_above_ms{suffix}"]

@@ -18,9 +18,9 @@ def instances(path, name):
 
 
 def figures(**changes):
-    values = {"trip_below_mv": 0.3, "trip_above_mv": -0.9, "m1_gm_below_ms": 50.0, "m1_gm_above_ms": 52.0,
-              "trip_below_mv_chop": -0.6, "trip_above_mv_chop": 0.2, "m1_gm_below_ms_chop": 54.0,
-              "m1_gm_above_ms_chop": 56.0}
+    values = {"trip_below_mv": 0.3, "diff_below_mv": -0.4, "diff_above_mv": 0.8, "m1_gm_below_ms": 50.0,
+              "m1_gm_above_ms": 52.0, "trip_below_mv_chop": -0.6, "diff_below_mv_chop": 0.5,
+              "diff_above_mv_chop": -0.3, "m1_gm_below_ms_chop": 54.0, "m1_gm_above_ms_chop": 56.0}
     values.update(changes)
     return values
 
@@ -39,20 +39,21 @@ def test_control_keeps_its_vectors_and_reads_every_m1_device():
     first_analysis = next(index for index, line in enumerate(lines) if line.startswith("tran"))
     made_first = {line.split()[1] for line in lines[:first_analysis] if line.startswith("let ")}
     for suffix in ("", "_chop"):
-        assert {f"trip_below{suffix}", f"trip_above{suffix}", f"gm_below{suffix}", f"gm_above{suffix}"} <= made_first
+        assert {f"trip_below{suffix}", f"diff_below{suffix}", f"diff_above{suffix}", f"gm_below{suffix}",
+                f"gm_above{suffix}"} <= made_first
     assert {"low", "high", "middle"} <= made_first
 
     text = "\n".join(lines)
     for device in devices["m1"]:
         assert text.count(f"{device}[gm]") == 4
-    assert text.count("alterparam vtrip = $&middle") == 4
+    assert text.count("alterparam vtrip = $&middle") == 2
     assert lines.count("alterparam chop = 1") == 2
     blocks = [line for line in lines if line.startswith(("if ", "while ", "repeat "))]
     assert len(blocks) == lines.count("end")
 
 
 def test_interpolation_at_the_mean_of_the_trips():
-    # chop low: trip at 20.25; chop high: trip at 22 + 0.6 / 0.8 = 22.75; mean 21.5
+    # chop low: trip at 20 + 0.3 / 1.2 = 20.25; chop high: trip at 22 + 0.6 / 0.8 = 22.75; mean 21.5
     gm, trips = sensed_gm.interpolate(figures(), (20, 22))
     assert trips == pytest.approx([20.25, 22.75])
     assert gm == pytest.approx(53.0)
@@ -65,27 +66,27 @@ def test_interpolation_in_both_orders():
     assert gm == pytest.approx(53.0)
 
 
-@pytest.mark.parametrize("below, above", [(0.3, 0.1), (-0.2, -0.9), (0.0, 0.0)])
-def test_trips_that_do_not_bracket_fail(below, above):
+@pytest.mark.parametrize("below, diff_above", [(0.3, -0.2), (-0.2, 0.8), (0.3, -0.4), (1.3, 0.8)])
+def test_trips_that_do_not_bracket_fail(below, diff_above):
     with pytest.raises(common.BenchError, match="do not bracket"):
-        sensed_gm.interpolate(figures(trip_below_mv=below, trip_above_mv=above), (20, 22))
+        sensed_gm.interpolate(figures(trip_below_mv=below, diff_above_mv=diff_above), (20, 22))
 
 
 def test_chopped_trips_of_the_unchopped_sign_fail():
     with pytest.raises(common.BenchError, match="chop 1"):
-        sensed_gm.interpolate(figures(trip_below_mv_chop=0.6, trip_above_mv_chop=-0.2), (20, 22))
+        sensed_gm.interpolate(figures(trip_below_mv_chop=0.6), (20, 22))
 
 
 def test_trip_at_the_edge_of_the_search_fails():
     with pytest.raises(common.BenchError, match="edge"):
-        sensed_gm.interpolate(figures(trip_below_mv=1.9922, trip_above_mv=-0.9), (20, 22))
+        sensed_gm.interpolate(figures(trip_below_mv=1.99), (20, 22))
 
 
 def test_figure_missing_fails():
     log = "\n".join(f"{name} = 1.5" for name in sensed_gm.FIGURES)
-    assert sensed_gm.read_figures(log)["trip_above_mv_chop"] == 1.5
-    with pytest.raises(common.BenchError, match="no trip_above_mv_chop"):
-        sensed_gm.read_figures(log.replace("trip_above_mv_chop = 1.5", ""))
+    assert sensed_gm.read_figures(log)["diff_above_mv_chop"] == 1.5
+    with pytest.raises(common.BenchError, match="no diff_above_mv_chop"):
+        sensed_gm.read_figures(log.replace("diff_above_mv_chop = 1.5", ""))
 
 
 def test_offset_bench_prints_every_figure_its_rows_read():
@@ -94,11 +95,16 @@ def test_offset_bench_prints_every_figure_its_rows_read():
     corners = {corner["name"] for corner in limits["corner"]}
     rows = [row for row in tomllib.loads((ROOT / "signoff" / "narrowgm.toml").read_text())["spec"]
             if row["figure"].startswith("strongarm_offset.")]
-    offset_rows = [row for row in rows if row.get("statistic") == "sigma"]
-    assert len(offset_rows) == 6
+    offset_rows = [row for row in rows if row["figure"] in ("strongarm_offset.offset_mv",
+                                                             "strongarm_offset.offset_low_cm_mv")]
+    raw_rows = [row for row in rows if "_phase" in row["figure"]]
+    assert len(offset_rows) == 10 and len(raw_rows) == 4
     for row in rows:
         name = row["figure"].split(".", 1)[1]
         assert re.search(rf'^\s*echo "{name} = ', deck, flags=re.M), name
         assert set(row.get("corners", corners)) <= corners
+    assert {row["corners"][0] for row in offset_rows} == corners
     for row in offset_rows:
         assert row["samples"] == 10 and len(row["corners"]) == 1 and row["reason"]
+    for row in raw_rows:
+        assert row["samples"] == 10 and "corners" not in row
