@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
+import numpy as np
+
 from benches import common
 from measure import raw, transient
 from measure.errors import MeasureError
@@ -24,15 +26,28 @@ WORKERS = 2
 BITS = 6
 CODES = 2 ** BITS
 RESET_CODE = 2 ** (BITS - 1)
-MAX_CYCLES = 80
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 6
+CHOP_SETTLE_CYCLES = 4
 HOLD_CYCLES = 4
+TRIALS = 2 * BITS
+# two synchroniser edges and one out of idle ahead of the settling
+SEARCH_CYCLES = 3 + SETTLE_CYCLES + CHOP_SETTLE_CYCLES + TRIALS * HOLD_CYCLES
+MAX_CYCLES = 64
+# the held code may sit this far from the model's own sign change
+TOLERANCE = 1
+
+# comparator offset and sensor mismatch in LSB at the crossing. the case list
+# takes their sign pairs in turn, and the unequal sizes leave half an LSB in
+# the sum, so the rounding of the mean is exercised.
+OFFSET_LSB = 3.0
+MISMATCH_LSB = 3.5
+SIGNS = ((1, 1), (1, -1), (-1, 1), (-1, -1))
 
 # every reset edge lies in the middle of a clock low phase
 PERIOD_S = 100e-9
 CLOCK_S = 100e-9
 RELEASE_S = CLOCK_S + 0.75 * PERIOD_S
-WINDOW_CYCLES = 85
+WINDOW_CYCLES = 72
 STEP_S = RELEASE_S + (WINDOW_CYCLES + 1) * PERIOD_S
 ASSERT_S = RELEASE_S + (WINDOW_CYCLES + 3) * PERIOD_S
 RELEASE2_S = RELEASE_S + (WINDOW_CYCLES + 5) * PERIOD_S
@@ -41,14 +56,20 @@ SEARCHES = ((RELEASE_S, RELEASE_S + WINDOW_CYCLES * PERIOD_S), (RELEASE2_S, STOP
 
 # outputs are read this long before a reset release and after done, clear of every edge
 MARGIN_S = 20e-9
-# sense_en must fall within this time of done rising
+# an output follows its clock edge within this time
 EDGE_S = 5e-9
 
-SAVED = ["v(clk)", "v(sense_en)", "v(done)", *(f"v(code{bit})" for bit in range(BITS))]
+CONTROLS = ("sense_en", "chop", "strobe", "done")
+SAVED = ["v(clk)", "v(cmp)", *(f"v({name})" for name in CONTROLS), *(f"v(code{bit})" for bit in range(BITS))]
+COMPARATOR = "xcomparator sense chop clk strobe cmp strobed_comparator"
 SWEEP_MARK = "sweep"
 # ngspice goes on without the controller when d_cosim cannot load it, and exits with 0
 LOAD_FAULTS = re.compile(r"failed to load|cannot open shared", re.I)
 RESET_REPORT = re.compile(r"^reset test: (\d+) unknown output bits, (\d+) wrong outputs, (\d+) samples$", re.M)
+
+
+def signed(value):
+    return f"m{-value:g}" if value < 0 else f"{value:g}"
 
 
 @dataclass(frozen=True)
@@ -56,15 +77,18 @@ class Case:
     vdd: float
     temp: float
     iref: float
+    offset: float = 0.0
+    mismatch: float = 0.0
 
     @property
     def name(self):
-        temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
-        return f"{self.vdd:g}v_{temp}c_{self.iref * 1e6:g}ua".replace(".", "p")
+        return (f"{self.vdd:g}v_{signed(self.temp)}c_{self.iref * 1e6:g}ua"
+                f"_os{signed(self.offset)}_mm{signed(self.mismatch)}").replace(".", "p")
 
     @property
     def label(self):
-        return f"{self.vdd:g} V, {self.temp:g} C, {self.iref * 1e6:g} uA"
+        return (f"{self.vdd:g} V, {self.temp:g} C, {self.iref * 1e6:g} uA, "
+                f"offset {self.offset:+g} LSB, mismatch {self.mismatch:+g} LSB")
 
     @property
     def step(self):
@@ -72,7 +96,17 @@ class Case:
         return 60.0 if self.temp <= 27 else -60.0
 
 
-CASES = [Case(*values) for values in itertools.product(SUPPLIES, TEMPERATURES, IREFS)]
+CASES = [Case(*values, OFFSET_LSB * offset, MISMATCH_LSB * mismatch)
+         for values, (offset, mismatch) in zip(itertools.product(SUPPLIES, TEMPERATURES, IREFS),
+                                               itertools.cycle(SIGNS))]
+
+
+@dataclass
+class Outcome:
+    problems: list
+    cycles: int = None
+    code: int = None
+    passes: tuple = None
 
 
 def required(path, remedy):
@@ -99,10 +133,11 @@ def write_deck(folder, name, title, params, body, netlist, commands, temp):
     return path
 
 
-def search_deck(folder, name, case, comparator):
+def search_deck(folder, name, case, comparator, lsb_volts=0.0):
     params = {"vsup": case.vdd, "iref": f"{case.iref:g}", "dtstep": f"{case.step:g}",
               "tclock": f"{CLOCK_S:g}", "trelease": f"{RELEASE_S:g}", "tstep": f"{STEP_S:g}",
-              "tassert": f"{ASSERT_S:g}", "trelease2": f"{RELEASE2_S:g}"}
+              "tassert": f"{ASSERT_S:g}", "trelease2": f"{RELEASE2_S:g}",
+              "voffset": f"{case.offset * lsb_volts:.6g}", "vmismatch": f"{case.mismatch * lsb_volts:.6g}"}
     netlist = [f'.model sar_ctrl d_cosim simulation="{COSIM}" delay=500p', comparator]
     commands = ["save " + " ".join(SAVED),
                 f"tran 1n {STOP_S:g} 0 5n",
@@ -207,75 +242,168 @@ def read_waves(path):
         raise common.BenchError(str(error)) from None
 
 
-def check_search(time, waves, vdd, release, end, expected):
-    """Problems of one search between its reset release and the end of its window, with its cycles and code."""
+def lsb_at_crossing(senses, code):
+    """Sense step in volts between the code that the search keeps and the next one."""
+    step = senses[code + 1] - senses[code]
+    if not step > 0:
+        raise MeasureError(f"sense falls from code {code} to {code + 1}")
+    return step
+
+
+def case_lsb(pairs):
+    """Larger of the sense steps at the crossings of one case, from (senses, code) pairs."""
+    if not pairs:
+        raise MeasureError("no crossing to take the LSB from")
+    return max(lsb_at_crossing(senses, code) for senses, code in pairs)
+
+
+def replay(trial_codes, decisions):
+    """Problems with a sequence of trial codes against the decisions, and the two pass codes."""
+    if len(trial_codes) != TRIALS or len(decisions) != TRIALS:
+        raise MeasureError(f"{len(trial_codes)} trial codes and {len(decisions)} decisions, not {TRIALS}")
+    problems = []
+    passes = []
+    for number in range(2):
+        code = RESET_CODE
+        for index in range(BITS):
+            step = number * BITS + index
+            mask = 1 << (BITS - 1 - index)
+            if trial_codes[step] != code:
+                problems.append(f"trial {step + 1} tried code {trial_codes[step]}, not {code}")
+                code = trial_codes[step]
+            # pass 2 runs chopped, so a high cmp keeps the bit there
+            if decisions[step] != number:
+                code &= ~mask
+            if index < BITS - 1:
+                code |= mask >> 1
+        passes.append(code)
+    return problems, tuple(passes)
+
+
+def check_search(time, waves, vdd, release, end, expected, tolerance=TOLERANCE):
+    """Checks of one search between its reset release and the end of its window."""
     problems = []
     bits = [waves[f"v(code{bit})"] for bit in range(BITS)]
     if time[-1] < end:
-        return [f"the run stopped at {time[-1]:g} s, before {end:g} s"], None, None
+        return Outcome([f"the run stopped at {time[-1]:g} s, before {end:g} s"])
 
+    # reset state
     try:
-        held = release - MARGIN_S
-        state = (transient.code_at(time, bits, held, vdd), transient.level_at(time, waves["v(sense_en)"], held, vdd),
-                 transient.level_at(time, waves["v(done)"], held, vdd))
+        before = release - MARGIN_S
+        state = (transient.code_at(time, bits, before, vdd),
+                 *(transient.level_at(time, waves[f"v({name})"], before, vdd) for name in CONTROLS))
     except MeasureError as error:
         problems.append(f"in reset, {error}")
     else:
-        if state != (RESET_CODE, 0, 0):
-            problems.append(f"in reset the code is {state[0]}, sense_en {state[1]} and done {state[2]}, "
-                            f"not code {RESET_CODE} with both low")
+        if state != (RESET_CODE, 0, 0, 0, 0):
+            shown = ", ".join(f"{name} {level}" for name, level in zip(CONTROLS, state[1:]))
+            problems.append(f"in reset the code is {state[0]}, {shown}, not code {RESET_CODE} with all low")
 
-    def inside(name, edge):
-        found = transient.crossings(time, waves[name], vdd / 2, edge)
-        return found[(found > release) & (found < end)]
+    def inside(name, edge, stop=end):
+        found = transient.crossings(time, waves[f"v({name})"], vdd / 2, edge)
+        return found[(found > release) & (found < stop)]
 
-    done_rises, done_falls = inside("v(done)", "rise"), inside("v(done)", "fall")
+    done_rises, done_falls = inside("done", "rise"), inside("done", "fall")
     if len(done_rises) != 1 or len(done_falls) != 0:
         problems.append(f"done rose {len(done_rises)} times and fell {len(done_falls)} times "
                         f"within {WINDOW_CYCLES} cycles of the release, not once and never")
-        return problems, None, None
+        return Outcome(problems)
     done_at = float(done_rises[0])
-    cycles = transient.rising_edges_between(time, waves["v(clk)"], release, done_at, vdd)
+    clock = transient.crossings(time, waves["v(clk)"], vdd / 2, "rise")
+    cycles = int(np.count_nonzero((clock > release) & (clock <= done_at)))
     if cycles > MAX_CYCLES:
         problems.append(f"done rose {cycles} cycles after the release, more than {MAX_CYCLES}")
 
-    rises, falls = inside("v(sense_en)", "rise"), inside("v(sense_en)", "fall")
+    def launch(moment):
+        """Index of the clock edge that an output change at this moment follows, or None."""
+        index = int(np.searchsorted(clock, moment)) - 1
+        if index < 0 or moment - clock[index] > EDGE_S:
+            return None
+        return index
+
+    def with_done(name):
+        falls = inside(name, "fall")
+        if len(falls) == 0:
+            problems.append(f"{name} never fell, not even with done")
+        elif len(falls) > 1 or abs(falls[0] - done_at) > EDGE_S:
+            shown = ", ".join(f"{1e9 * (fall - done_at):.1f} ns" for fall in falls)
+            problems.append(f"{name} fell at {shown} from the rise of done, not once with it")
+
+    # one strobe a trial, a clock cycle long, and the decision two edges after its rise
+    rises, falls = inside("strobe", "rise", done_at), inside("strobe", "fall", done_at + EDGE_S)
+    if len(rises) != TRIALS or len(falls) != TRIALS:
+        problems.append(f"strobe rose {len(rises)} and fell {len(falls)} times before done, not {TRIALS}")
+        return Outcome(problems, cycles)
+    deciding = []
+    for number, (rise, fall) in enumerate(zip(rises, falls), 1):
+        start, stop = launch(rise), launch(fall)
+        if start is None or stop != start + 1:
+            problems.append(f"strobe {number} was not high from one rising clock edge to the next")
+        if start is None or start + 2 >= len(clock):
+            return Outcome(problems, cycles)
+        deciding.append(clock[start + 2])
+    if launch(done_at) is None or clock[launch(done_at)] != deciding[-1]:
+        problems.append("done did not rise on the last deciding edge")
+
+    # settling ahead of the first decision of each pass
+    rises = inside("sense_en", "rise")
     if len(rises) != 1 or rises[0] >= done_at:
         problems.append(f"sense_en rose {len(rises)} times, not once before done")
     else:
-        # the first decision ends the first trial, which follows the settling time
-        changes = [moment for bit in bits for edge in ("rise", "fall")
-                   for moment in transient.crossings(time, bit, vdd / 2, edge) if release < moment <= done_at]
-        if not changes:
-            problems.append("the code never changed during the search")
-        else:
-            settled = transient.rising_edges_between(time, waves["v(clk)"], rises[0], min(changes), vdd)
-            if settled < SETTLE_CYCLES + HOLD_CYCLES:
-                problems.append(f"sense_en rose {settled} cycles before the first decision, "
-                                f"fewer than {SETTLE_CYCLES + HOLD_CYCLES}")
-    if len(falls) == 0:
-        problems.append("sense_en never fell, not even with done")
-    elif len(falls) > 1 or abs(falls[0] - done_at) > EDGE_S:
-        shown = ", ".join(f"{1e9 * (fall - done_at):.1f} ns" for fall in falls)
-        problems.append(f"sense_en fell at {shown} from the rise of done, not once with it")
+        settled = int(np.count_nonzero((clock > rises[0]) & (clock <= deciding[0])))
+        if settled < SETTLE_CYCLES + HOLD_CYCLES:
+            problems.append(f"sense_en rose {settled} cycles before the first decision, "
+                            f"fewer than {SETTLE_CYCLES + HOLD_CYCLES}")
+    with_done("sense_en")
+
+    rises = inside("chop", "rise")
+    if len(rises) != 1 or abs(rises[0] - deciding[BITS - 1]) > EDGE_S:
+        problems.append(f"chop rose {len(rises)} times, not once on the last deciding edge of pass 1")
+    else:
+        settled = int(np.count_nonzero((clock > rises[0]) & (clock <= deciding[BITS])))
+        if settled < CHOP_SETTLE_CYCLES + HOLD_CYCLES:
+            problems.append(f"chop rose {settled} cycles before the first decision of pass 2, "
+                            f"fewer than {CHOP_SETTLE_CYCLES + HOLD_CYCLES}")
+    with_done("chop")
+
+    # the code moves on deciding edges alone
+    moves = [moment for bit in bits for edge in ("rise", "fall")
+             for moment in transient.crossings(time, bit, vdd / 2, edge) if release < moment < end]
+    stray = [moment for moment in moves
+             if not any(0 <= moment - edge <= EDGE_S for edge in deciding)]
+    if stray:
+        problems.append(f"the code moved {len(stray)} times away from a deciding edge, first at {min(stray):g} s")
+
+    # trial codes and decisions, replayed
+    try:
+        trial_codes = [transient.code_at(time, bits, moment - MARGIN_S, vdd) for moment in deciding]
+        decisions = [transient.level_at(time, waves["v(cmp)"], moment - MARGIN_S, vdd) for moment in deciding]
+    except MeasureError as error:
+        problems.append(f"during the trials, {error}")
+        return Outcome(problems, cycles)
+    replayed, passes = replay(trial_codes, decisions)
+    problems += replayed
 
     try:
         settled = transient.code_at(time, bits, done_at + MARGIN_S, vdd)
         code = transient.code_at(time, bits, end - MARGIN_S, vdd)
     except MeasureError as error:
         problems.append(f"after done, {error}")
-        return problems, cycles, None
+        return Outcome(problems, cycles, None, passes)
     if settled != code:
         problems.append(f"the code moved from {settled} to {code} after done")
-    if code != expected:
-        problems.append(f"the search ended on code {code}, not on {expected}")
-    return problems, cycles, code
+    mean = (passes[0] + passes[1] + 1) >> 1
+    if not replayed and code != mean:
+        problems.append(f"the held code is {code}, not {mean} from the pass codes {passes[0]} and {passes[1]}")
+    if abs(code - expected) > tolerance:
+        problems.append(f"the search ended on code {code}, more than {tolerance} from {expected}")
+    return Outcome(problems, cycles, code, passes)
 
 
 def run_searches(folder, jobs):
     def one(job):
-        name, case, comparator = job
-        simulate(search_deck(folder, name, case, comparator))
+        name, case, comparator, lsb_volts = job
+        simulate(search_deck(folder, name, case, comparator, lsb_volts))
         return read_waves(folder / f"{name}.raw")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -331,12 +459,18 @@ def run():
     # model sweep over every case, before and after the temperature step
     sweeps = parse_sweep(simulate(sweep_deck(folder, CASES)), CASES)
     expected = {}
+    lsb_volts = {}
     for index, case in enumerate(CASES):
         for dt in (0.0, case.step):
             try:
                 expected[(index, dt)] = sign_change_code(sweeps[(index, dt)])
             except MeasureError as error:
                 failures.append(f"model at {case.label}, {dt:g} K: {error}")
+        pairs = [(sweeps[(index, dt)], expected[(index, dt)]) for dt in (0.0, case.step) if (index, dt) in expected]
+        try:
+            lsb_volts[index] = case_lsb(pairs)
+        except MeasureError as error:
+            failures.append(f"model at {case.label}: {error}")
     margin = min((min(abs(sweeps[key][code]), abs(sweeps[key][code + 1])) for key, code in expected.items()),
                  default=0.0)
     moved = sum(1 for index, case in enumerate(CASES)
@@ -345,35 +479,45 @@ def run():
     if moved == 0:
         failures.append("no temperature step moved the sign change, so the second searches prove nothing")
 
-    # searches with the sign comparator, and with the comparator held at each rail
+    # searches with the strobed comparator, and with the comparator held at each rail.
+    # the offsets take the larger LSB of the two searches, so they are never smaller than asked.
     typical = Case(*TYPICAL)
-    jobs = [(f"logic_{case.name}", case, "xcomparator sense clk cmp sign_comparator") for case in CASES]
-    jobs += [("logic_cmp_high", typical, "vcomparator cmp 0 {vsup}"),
-             ("logic_cmp_low", typical, "vcomparator cmp 0 0")]
+    measured = [index for index in range(len(CASES)) if index in lsb_volts]
+    jobs = [(f"logic_{CASES[index].name}", CASES[index], COMPARATOR, lsb_volts[index]) for index in measured]
+    jobs += [("logic_cmp_high", typical, "vcomparator cmp 0 {vsup}", 0.0),
+             ("logic_cmp_low", typical, "vcomparator cmp 0 0", 0.0)]
     results = run_searches(folder, jobs)
 
     cycles_seen = []
-    for index, case in enumerate(CASES):
-        time, waves = results[index]
+    errors = []
+    for index, (time, waves) in zip(measured, results):
+        case = CASES[index]
         for (release, end), dt in zip(SEARCHES, (0.0, case.step)):
             target = expected.get((index, dt))
             if target is None:
                 continue
-            problems, cycles, _ = check_search(time, waves, case.vdd, release, end, target)
-            failures += [f"{case.label}, {dt:g} K: {problem}" for problem in problems]
-            if cycles is not None:
-                cycles_seen.append(cycles)
+            outcome = check_search(time, waves, case.vdd, release, end, target)
+            failures += [f"{case.label}, {dt:g} K: {problem}" for problem in outcome.problems]
+            if outcome.cycles is not None:
+                cycles_seen.append(outcome.cycles)
+            if outcome.code is not None:
+                errors.append(abs(outcome.code - target))
 
-    # a comparator stuck high drops every bit, one stuck low keeps every bit
+    # a comparator stuck high drops every bit in pass 1 and keeps every bit in pass 2,
+    # one stuck low does the reverse, and either ends on mid code
     rail_codes = {}
-    for (time, waves), (level, target) in zip(results[len(CASES):], (("high", 0), ("low", CODES - 1))):
+    for (time, waves), (level, passes) in zip(results[len(measured):], (("high", (0, CODES - 1)),
+                                                                          ("low", (CODES - 1, 0)))):
         for number, (release, end) in enumerate(SEARCHES):
-            problems, cycles, code = check_search(time, waves, typical.vdd, release, end, target)
-            failures += [f"comparator held {level}, search {number + 1}: {problem}" for problem in problems]
-            if cycles is not None:
-                cycles_seen.append(cycles)
-            if number == 0 and code is not None:
-                rail_codes[f"code_cmp_{level}"] = code
+            outcome = check_search(time, waves, typical.vdd, release, end, RESET_CODE, tolerance=0)
+            failures += [f"comparator held {level}, search {number + 1}: {problem}" for problem in outcome.problems]
+            if outcome.passes is not None and outcome.passes != passes:
+                failures.append(f"comparator held {level}, search {number + 1}: pass codes {outcome.passes}, "
+                                f"not {passes}")
+            if outcome.cycles is not None:
+                cycles_seen.append(outcome.cycles)
+            if number == 0 and outcome.code is not None:
+                rail_codes[f"code_cmp_{level}"] = outcome.code
 
     # reset test in icarus
     unknown, wrong_lines, unknown_lines = reset_test(folder)
@@ -383,7 +527,7 @@ def run():
         print(f"check failed: {failure}", file=sys.stderr)
     for line in unknown_lines:
         print(f"unknown output in the reset test: {line}", file=sys.stderr)
-    if not cycles_seen:
+    if not cycles_seen or not errors:
         raise common.BenchError("no search reached done")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -393,8 +537,10 @@ def run():
         "cases": len(CASES),
         "searches": len(cycles_seen),
         "cycles_max": max(cycles_seen),
+        "code_error_max": max(errors),
         "step_moved_cases": moved,
         "sense_margin_uv": 1e6 * margin,
+        "offset_uv_min": 1e6 * OFFSET_LSB * min(lsb_volts.values()),
         **rail_codes,
         "cpu_s": usage.ru_utime + usage.ru_stime,
     })

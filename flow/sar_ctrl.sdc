@@ -17,8 +17,10 @@ set_max_fanout 8 [current_design]
 set_input_delay -clock clk -max 30.0 [get_ports cmp]
 set_input_delay -clock clk -min 4.0 [get_ports cmp]
 
-# code and sense_en pass the logic_io buffers, after which the DAC and the
-# sensor settle for 8 cycles, so 20 ns outside the block is ample
+# code, sense_en and chop pass the logic_io buffers, after which the DAC and
+# the sensor settle for three cycles before the comparator fires. strobe only has
+# to reach the clock gate in logic_io before the next rising edge. 20 ns
+# outside the block is ample for all of them.
 set_output_delay -clock clk -max 20.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

@@ -3,7 +3,7 @@
 module tb_reset;
 
   localparam int WIDTH = 6;
-  localparam int SEARCH_CYCLES = 31;
+  localparam int SEARCH_CYCLES = 61;
   localparam int THRESHOLD = 37;
   localparam logic [WIDTH-1:0] RESET_CODE = 6'b100000;
   localparam realtime PERIOD = 100ns;
@@ -13,6 +13,8 @@ module tb_reset;
   logic             cmp;
   logic [WIDTH-1:0] code;
   logic             sense_en;
+  logic             chop;
+  logic             strobe;
   logic             done;
 
   int samples = 0;
@@ -25,31 +27,36 @@ module tb_reset;
     .cmp      (cmp),
     .code     (code),
     .sense_en (sense_en),
+    .chop     (chop),
+    .strobe   (strobe),
     .done     (done)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // comparator stand-in, high above the threshold code
-  always_comb cmp = (code > THRESHOLD);
+  // comparator stand-in, high above the threshold code until chop reverses it
+  always_comb cmp = (code > THRESHOLD) ^ chop;
 
   task automatic sample(input string phase, input bit in_reset, input bit finished);
-    logic [WIDTH+1:0] outputs;
-    outputs = {code, sense_en, done};
+    logic [WIDTH+3:0] outputs;
+    outputs = {code, sense_en, chop, strobe, done};
     samples++;
-    for (int i = 0; i < WIDTH + 2; i++) begin
+    for (int i = 0; i < WIDTH + 4; i++) begin
       if ($isunknown(outputs[i])) begin
         unknown_bits++;
-        $display("%t %s: output bit %0d of {code, sense_en, done} is %b", $realtime, phase, i, outputs[i]);
+        $display("%t %s: output bit %0d of {code, sense_en, chop, strobe, done} is %b",
+                 $realtime, phase, i, outputs[i]);
       end
     end
-    if (in_reset && outputs !== {RESET_CODE, 2'b00}) begin
+    if (in_reset && outputs !== {RESET_CODE, 4'b0000}) begin
       wrong_outputs++;
-      $display("%t %s: code %b sense_en %b done %b, not the reset values", $realtime, phase, code, sense_en, done);
+      $display("%t %s: code %b sense_en %b chop %b strobe %b done %b, not the reset values",
+               $realtime, phase, code, sense_en, chop, strobe, done);
     end
-    if (finished && outputs !== {WIDTH'(THRESHOLD), 2'b01}) begin
+    if (finished && outputs !== {WIDTH'(THRESHOLD), 4'b0001}) begin
       wrong_outputs++;
-      $display("%t %s: code %b sense_en %b done %b after the search", $realtime, phase, code, sense_en, done);
+      $display("%t %s: code %b sense_en %b chop %b strobe %b done %b after the search",
+               $realtime, phase, code, sense_en, chop, strobe, done);
     end
   endtask
 

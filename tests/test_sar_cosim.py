@@ -14,10 +14,13 @@ LIBRARY = ROOT / "build" / "cosim" / "sar_cosim.so"
 
 VDD = 1.2
 WIDTH = 6
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 6
+CHOP_SETTLE_CYCLES = 4
 HOLD_CYCLES = 4
 SYNC_CYCLES = 2
-SEARCH_CYCLES = SYNC_CYCLES + SETTLE_CYCLES + WIDTH * HOLD_CYCLES
+FIRST_TRIAL = SYNC_CYCLES + SETTLE_CYCLES
+SECOND_TRIAL = FIRST_TRIAL + WIDTH * HOLD_CYCLES + CHOP_SETTLE_CYCLES
+SEARCH_CYCLES = SECOND_TRIAL + WIDTH * HOLD_CYCLES
 RESET_CODE = 1 << (WIDTH - 1)
 STOP_TIME = 14e-6
 LATENCY = 5e-9
@@ -25,7 +28,7 @@ START_MARGIN = 10e-9
 THRESHOLDS = list(range(1 << WIDTH))
 WORKERS = 2
 
-SIGNALS = ["clk", "rst_n"] + [f"code{bit}" for bit in reversed(range(WIDTH))] + ["sense_en", "done"]
+SIGNALS = ["clk", "rst_n"] + [f"code{bit}" for bit in reversed(range(WIDTH))] + ["sense_en", "chop", "strobe", "done"]
 LOG_PROBLEM = re.compile(r"error|warning|cannot|fail|mismatch|abort|too small", re.IGNORECASE)
 
 CONTROL = """\
@@ -174,12 +177,21 @@ def waves_for(runs, threshold):
 
 
 def expected_trials(threshold):
-    kept = 0
-    for bit in reversed(range(WIDTH)):
-        trial = kept | (1 << bit)
-        yield trial
-        if trial <= threshold:
-            kept = trial
+    """Trial codes of both passes. pass 2 is chopped, so its comparator reads high at or below the threshold."""
+    for _ in range(2):
+        kept = 0
+        for bit in reversed(range(WIDTH)):
+            trial = kept | (1 << bit)
+            yield trial
+            if trial <= threshold:
+                kept = trial
+
+
+def trial_start(index):
+    """Cycles from the release to the edge that applies trial index, counted from 0."""
+    if index < WIDTH:
+        return FIRST_TRIAL + index * HOLD_CYCLES
+    return SECOND_TRIAL + (index - WIDTH) * HOLD_CYCLES
 
 
 def test_model_builds(library):
@@ -192,8 +204,8 @@ def test_reset_code(runs, threshold):
     windows = [(START_MARGIN, waves.releases[0]), (waves.asserts[0] + START_MARGIN, waves.releases[1])]
     for start, stop in windows:
         assert waves.code(start, stop) == RESET_CODE
-        assert waves.level("sense_en", start, stop) == 0
-        assert waves.level("done", start, stop) == 0
+        for name in ("sense_en", "chop", "strobe", "done"):
+            assert waves.level(name, start, stop) == 0, name
 
 
 @pytest.mark.parametrize("threshold", THRESHOLDS)
@@ -228,12 +240,40 @@ def test_sense_en(runs, threshold):
 def test_trial_codes(runs, threshold):
     waves = waves_for(runs, threshold)
     for release, _ in waves.searches():
-        first_trial = SYNC_CYCLES + SETTLE_CYCLES
-        assert waves.code(release, waves.edge(release, first_trial)) == RESET_CODE
+        assert waves.code(release, waves.edge(release, FIRST_TRIAL)) == RESET_CODE
         for index, trial in enumerate(expected_trials(threshold)):
-            start = waves.edge(release, first_trial + index * HOLD_CYCLES)
-            stop = waves.edge(release, first_trial + (index + 1) * HOLD_CYCLES)
+            start = waves.edge(release, trial_start(index))
+            stop = waves.edge(release, trial_start(index) + HOLD_CYCLES)
+            if index == WIDTH:
+                start = waves.edge(release, FIRST_TRIAL + WIDTH * HOLD_CYCLES)
             assert waves.code(start + LATENCY, stop) == trial, f"trial {index}"
+
+
+@pytest.mark.parametrize("threshold", THRESHOLDS)
+def test_chop(runs, threshold):
+    waves = waves_for(runs, threshold)
+    for release, end in waves.searches():
+        start = waves.edge(release, FIRST_TRIAL + WIDTH * HOLD_CYCLES)
+        stop = waves.edge(release, SEARCH_CYCLES)
+        assert waves.level("chop", release, start) == 0
+        assert waves.level("chop", start + LATENCY, stop) == 1
+        assert waves.level("chop", stop + LATENCY, end) == 0
+
+
+@pytest.mark.parametrize("threshold", THRESHOLDS)
+def test_strobe(runs, threshold):
+    waves = waves_for(runs, threshold)
+    for release, end in waves.searches():
+        rises = waves.transition("strobe", rising=True)
+        rises = rises[(rises > release) & (rises < end)]
+        assert len(rises) == 2 * WIDTH, f"strobe rose {len(rises)} times"
+        for index, rise in enumerate(rises):
+            deciding = trial_start(index) + HOLD_CYCLES
+            start = waves.edge(release, deciding - 2)
+            stop = waves.edge(release, deciding - 1)
+            assert 0 < rise - start < LATENCY, f"strobe {index} rose off its edge"
+            assert waves.level("strobe", start + LATENCY, stop) == 1
+            assert waves.level("strobe", stop + LATENCY, waves.edge(release, deciding + 1)) == 0
 
 
 @pytest.mark.parametrize("threshold", THRESHOLDS)
@@ -249,3 +289,67 @@ def test_retrim(runs, threshold):
     first, second = list(waves.searches())
     codes = [waves.code(waves.edge(release, SEARCH_CYCLES) + LATENCY, end) for release, end in (first, second)]
     assert codes == [threshold, threshold]
+
+
+# known answers of the helpers above
+
+def test_expected_trials_known():
+    assert list(expected_trials(37)) == [32, 48, 40, 36, 38, 37] * 2
+    assert list(expected_trials(0)) == [32, 16, 8, 4, 2, 1] * 2
+    assert list(expected_trials(63)) == [32, 48, 56, 60, 62, 63] * 2
+
+
+def test_timeline_known():
+    assert [trial_start(index) for index in (0, 5, 6, 11)] == [8, 28, 36, 56]
+    assert SEARCH_CYCLES == 60
+
+
+def test_crossings_known():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, VDD, VDD, 0.0])
+    assert crossings(time, value, rising=True) == pytest.approx([0.5])
+    assert crossings(time, value, rising=False) == pytest.approx([2.5])
+
+
+def write_waves(path, stop=STOP_TIME, drop=None, garble=None):
+    time = np.linspace(0, stop, 2001)
+    rst_n = np.where((time > 326e-9) & ((time < 7025e-9) | (time > 7326e-9)), VDD, 0.0)
+    columns = {"time": time}
+    for name in SIGNALS:
+        columns[f"v({name})"] = rst_n if name == "rst_n" else np.zeros_like(time)
+    if drop:
+        del columns[drop]
+    lines = [" ".join(columns)]
+    lines += [" ".join(f"{column[row]:.9e}" for column in columns.values()) for row in range(len(time))]
+    if garble:
+        lines[garble] = lines[garble].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_waves_read(tmp_path):
+    waves = Waves(write_waves(tmp_path / "clean.txt"))
+    assert len(list(waves.searches())) == 2
+    assert waves.level("strobe", 0.0, STOP_TIME) == 0
+
+
+def test_waves_missing_column_fails(tmp_path):
+    with pytest.raises(KeyError):
+        Waves(write_waves(tmp_path / "missing.txt", drop="v(strobe)"))
+
+
+def test_waves_garbled_fails(tmp_path):
+    with pytest.raises(ValueError):
+        Waves(write_waves(tmp_path / "garbled.txt", garble=40))
+
+
+def test_waves_short_run_fails(tmp_path):
+    with pytest.raises(AssertionError, match="stopped early"):
+        Waves(write_waves(tmp_path / "short.txt", stop=STOP_TIME / 2))
+
+
+def test_level_between_rails_fails(tmp_path):
+    waves = Waves(write_waves(tmp_path / "clean.txt"))
+    waves.volts["chop"] = np.full_like(waves.time, VDD / 2)
+    with pytest.raises(AssertionError, match="leaves the rails"):
+        waves.level("chop", 0.0, STOP_TIME)
