@@ -64,20 +64,44 @@ def test_control_reads_every_device():
     text = "\n".join(lines)
     for role in sensor_transfer.REPLICAS:
         for device in devices[role]:
-            # once at the crossing and once at code 63
-            assert text.count(f"abs({device}[vds]) - {device}[vdss]") == 2
+            # at the crossing and at code 63, in each phase
+            assert text.count(f"abs({device}[vds]) - abs({device}[vdss])") == 4
     for device in devices["m1"]:
-        assert text.count(f"{device}[gm]") == 1
+        assert text.count(f"{device}[gm]") == 2
     assert "xdut.xcore.xma_" not in text
     blocks = [line for line in lines if line.startswith(("if ", "while "))]
     assert len(blocks) == lines.count("end")
 
 
+def test_phases_read_opposite_nodes():
+    first, second = sensor_transfer.PHASES
+    assert first.chop == 0 and second.chop == 1
+    assert first.gm_above == "v(xdut.node_a) - v(xdut.node_b)"
+    assert second.gm_above == "v(xdut.node_b) - v(xdut.node_a)"
+    text = "\n".join(sensor_transfer.control(devices_of("sensor_core_extracted.spice"), vdd=1.08))
+    assert "alter vchop dc = 0" in text and "alter vchop dc = 1.08" in text
+    assert "echo trimmed_code_chop = $&trimmed_chop" in text
+
+
 def test_figure_missing_fails():
-    log = "\n".join(f"{name} = 1.5" for name in sensor_transfer.FIGURES)
+    log = "\n".join(f"{name} = 1.5" for name in sensor_transfer.PRINTED)
     assert sensor_transfer.read_figures(log)["mv_per_lsb"] == 1.5
+    assert sensor_transfer.read_figures(log)["mv_per_lsb_chop"] == 1.5
     with pytest.raises(common.BenchError, match="no mv_per_lsb"):
         sensor_transfer.read_figures(log.replace("mv_per_lsb = 1.5", "mv_per_lsb = "))
+    with pytest.raises(common.BenchError, match="no vbias_step_mv_chop"):
+        sensor_transfer.read_figures(log.replace("vbias_step_mv_chop = 1.5", ""))
+
+
+def test_every_phase_figure_has_a_chopped_twin():
+    for name in sensor_transfer.PHASE_FIGURES:
+        assert name in sensor_transfer.FIGURES and f"{name}_chop" in sensor_transfer.FIGURES
+    assert "held_code" in sensor_transfer.FIGURES and "chop_settle_ns" in sensor_transfer.FIGURES
+
+
+@pytest.mark.parametrize("first, second, held", [(20, 20, 20), (20, 21, 21), (21, 20, 21), (19, 22, 21), (16, 25, 21)])
+def test_held_code_rounds_half_up(first, second, held):
+    assert sensor_transfer.held_code(first, second) == held
 
 
 def test_included_netlist(tmp_path):
