@@ -32,7 +32,7 @@ XMKC ktop ktop kref vss sg13_lv_nmos w=84u l=2u ng=21 ; wide and long for a low 
 XSWKR kref sense_en kd vss sg13_lv_nmos w=20u l=0.13u ng=5 ; same as xswk, so the drain of xmnk matches xmkd's
 XMKD kd kd vss vss sg13_lv_nmos w=84u l=4u ng=21 ; w/l 21 at 1.32 iref, the density of w/l 16 at one iref, keeps kd near 0.2 V for gate_a at 0.39 V
 XMKP kd sense_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; turns the sink off
-XSKA gate_a chopb kdrain vss sg13_lv_nmos w=20u l=0.13u ng=2 ; 0.1 V at ss_cold_rlow, where the gates sit highest, leaves xmkk 70 mV
+XSKA gate_a chopb kdrain vss sg13_lv_nmos w=20u l=0.13u ng=2 ; 90 mV at ss_cold_rlow, where the gates sit highest, leaves xmkk 90 mV in saturation
 XSKB gate_b chop kdrain vss sg13_lv_nmos w=20u l=0.13u ng=2 ; same as xska
 XMKK kdrain ktop kmid vss sg13_lv_nmos w=84u l=2u ng=21 ; same as xmkc
 XSWK kmid sense_en klow vss sg13_lv_nmos w=20u l=0.13u ng=5 ; below the cascode, so its drop costs xmkk no headroom; the long sink leaks 0.5 uA at 125 c with its gate at 0
