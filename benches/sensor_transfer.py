@@ -284,11 +284,6 @@ def chop_settle_ns(path, log, vdd):
     return 1e9 * settle_time(t, difference, figures["chop_final_v"], tolerance, start)
 
 
-def held_code(first, second):
-    """The controller's mean of the two phase codes, rounded half up."""
-    return (first + second + 1) // 2
-
-
 def read_figures(log):
     return common.printed_figures(log, PRINTED, "sensor")
 
@@ -305,7 +300,9 @@ def run():
     log = common.ngspice(path)
 
     figures = read_figures(log)
-    figures["held_code"] = held_code(*(int(round(figures["trimmed_code" + phase.suffix])) for phase in PHASES))
+    # each phase's crossing is its first code above target, and the controller keeps the one below
+    figures["held_code"] = common.held_code(*(int(round(figures["trimmed_code" + phase.suffix])) - 1
+                                              for phase in PHASES))
     figures["chop_settle_ns"] = chop_settle_ns(settle, log, here.vdd)
     figures["cpu_s"] = common.cpu_seconds(log)
     common.report(figures)

@@ -101,7 +101,7 @@ def test_every_phase_figure_has_a_chopped_twin():
 
 @pytest.mark.parametrize("first, second, held", [(20, 20, 20), (20, 21, 21), (21, 20, 21), (19, 22, 21), (16, 25, 21)])
 def test_held_code_rounds_half_up(first, second, held):
-    assert sensor_transfer.held_code(first, second) == held
+    assert common.held_code(first, second) == held
 
 
 def test_included_netlist(tmp_path):
