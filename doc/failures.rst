@@ -498,3 +498,67 @@ is lowest there, so the latch starts closest to balance. In the whole
 circuit the trim at that crossing ends on code 28, one below the
 sensor's static crossing, as at every locked corner, so the search is not
 misled. The case is not mended and stands in ``signoff/pending``.
+
+NMOS switch at the Istep source
+-------------------------------
+
+The first chopped sensor steered the Istep source to gate_a or gate_b
+through NMOS switches with vdd on their gates. At ss_cold_rlow the gates of
+the replicas sit at 0.63 to 0.67 V, and with body effect the switch passed
+0.36 uA of the 23 uA, so phase 1 found no crossing in ``sensor_transfer``
+(node A below node B up to code 63). The source now steers through PMOS
+switches, which its own drain voltage keeps well on.
+
+Sense and chop switches stacked on the Istep sink
+-------------------------------------------------
+
+With the sense_en switch and the chop switch both above the sink's cascode,
+the upper switch dropped about 100 mV and left XMKK 48 mV of room at
+ss_cold_rlow, 9 mV at ff_hot_rhigh. The sense_en switch now sits below the
+cascode, where it drops about 3 mV, and a copy of it (XSWKR) in the
+reference leg keeps the two mirror drains equal. XMKK has 89 mV at
+ss_cold_rlow.
+
+Sensor bench too slow in two phases
+-----------------------------------
+
+The first two-phase ``sensor_transfer`` took 49 s at ss_cold_rlow, 21
+operating points of about 1.2 s each after ``alterparam`` and ``reset``.
+The codes are now set by ``alter`` on the code sources with ``.option
+noopiter``, the second phase searches outward from the first phase's code,
+and the operating point at the crossing is reused. The bench takes 13 to
+27 s over the corners.
+
+Chop settling read at the wrong code
+------------------------------------
+
+The chop step transient of ``sensor_transfer`` ran at the second phase's
+code whenever its search had already left the circuit there, because the
+code was set only where a new operating point was taken. The bench's check
+that the step settles before the end of its run failed on a scratch run
+with MA's threshold moved 6 mV. The code is now set before the transient in
+every case.
+
+Controller build stopped on an unused bit
+-----------------------------------------
+
+The first two-pass sar_ctrl made the held code by slicing a sum one bit
+wider than the code, and Verilator's ``-Wall`` stopped the ``make cosim``
+build on the unused low bit. The operands are now widened inside a size
+cast, and the shift takes the bits it needs.
+
+Strobe miscounted at the end of a search
+----------------------------------------
+
+The controller bench counted the strobe's falling edges only before done,
+so a strobe held one cycle too long at the last trial would have passed.
+Falls are now counted up to 5 ns after done, and the bench expects exactly
+twelve strobes a search.
+
+Controller bench over its CPU time
+----------------------------------
+
+With two passes and the offset cases, the controller bench first took
+10.4 s against 8.8 s before. The window of each search was cut from 85 to
+72 cycles, which still catches a search longer than the 64 cycles allowed,
+and the bench takes 8.5 s.
