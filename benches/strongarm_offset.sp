@@ -37,6 +37,12 @@ Xbias iref vbp vdd_bias 0 bias_ref
 
 * clock through the logic_io path, one 50 ns high phase a trial
 Vclk clk_in 0 PULSE(0 {vdd*clock_on} {t_first} 0.2n 0.2n 50n {period})
+
+* Breakpoints from 2 ns before each rising edge keep the time step short into the edge.
+* A step of tens of ns from the idle phase onto the edge resolved the latch against 16 mV
+* at its input at ff_cold_rhigh.
+Vpace pace 0 PULSE(0 1 {t_first-2n} 1n 1n 1n {period})
+Rpace pace 0 1k
 Xgate clk_gated clk_in vdd_logic vdd_logic 0 sg13g2_and2_2
 Xdrive clk clk_gated vdd_logic 0 sg13g2_buf_4
 
