@@ -39,8 +39,8 @@ WINDOW_S = (TONE_S + 8e-9, TONE_S + 12e-9)
 IDLE_WINDOWS = ((TONE_S - 2 * PERIOD_S, TONE_S - PERIOD_S), (TONE_S - PERIOD_S, TONE_S))
 SETTLED = 0.005
 
-# the latch of the comparator fires on this net's rising edge, a fixed delay after its clock
-LATCH_CLOCK = "v(xdut.xcmp.latch_clk)"
+# the comparator's latch fires on the rising edge of its gated clock
+LATCH_CLOCK = "v(xdut.clk_cmp)"
 SENSOR = ("v(xdut.node_a)", "v(xdut.node_b)")
 
 
@@ -53,44 +53,48 @@ def calibration_deck(here):
     model = f'.model sar_ctrl d_cosim simulation="{COSIM}" delay=500p'
     saved = ["v(clk)", "v(done)", "v(vdd)", "i(vsupply)", "v(rfout)", "v(sense_en)", "v(chop)", "v(cmp)",
              *(f"v(code{bit})" for bit in range(BITS)), LATCH_CLOCK, *SENSOR]
-    # ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices, and the power-up keeps 1:
-    # at 7 two of ten mismatch samples at tt stopped on a time step too small (doc/failures.rst).
+    # ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices. xtrtol keeps 7 up to the
+    # last idle period, which cuts the power-up's time points by a third, and the tone runs at 1,
+    # since its gain read 0.2 dB low at 7. With the comparator clocked every cycle, 7 stopped two of
+    # ten mismatch samples on a time step too small (doc/failures.rst); strobed, it stops none.
     control = [
+        "set xtrtol=7",
         "save " + " ".join(saved),
+        f"stop when time > {IDLE_WINDOWS[1][0]:g}",
         f"tran 0.1n {STOP_S:g} 0 5n",
+        "unset xtrtol",
+        "delete all",
+        "resume",
         f"write {here.folder}/calibration.raw",
     ]
     return common.deck(here, "calibration", "tb_calibration.sp", params, control, extra=[model])
 
 
-def code_lines(vdd, bits=BITS):
-    """Set the code sources of tb_fixed_code.sp from the vector code, without a reset."""
-    lines = []
-    for bit in range(bits):
-        lines += [f"let level = {vdd} * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))",
-                  f"alter vc{bit} dc = $&level"]
-    return lines
+def code_lines():
+    """Set the code source of tb_fixed_code.sp or tb_sensor.sp from the vector code, without a reset."""
+    return ["alter vcode dc = $&code"]
 
 
 def sweep_deck(here):
-    # Operating points with the clock held low, so the comparator takes no part. alter rather than
-    # alterparam and reset, so that the netlist is not parsed again for every code, and straight to
-    # gmin stepping, which every operating point of the sweep needs.
+    # A dc sweep of the code with the clock held low, so the comparator takes no part. Each point
+    # starts from the last, which takes half the iterations of separate operating points. KLU would
+    # factor faster but reports a singular matrix at the first point, where the inductors short
+    # the rf nets to their supplies.
     params = {"vsup": here.vdd, "iref": here.iref, "code": 0, "sense": 1, "chop": 0}
     control = []
     for chop in (0, 1):
         control += [
             f"alter vchop dc = {chop * here.vdd}",
-            "let code = 0",
-            f"while code < {CODES}",
-            *code_lines(here.vdd),
-            "op",
+            f"dc vcode 0 {CODES - 1} 1",
             f"let diff = {SENSOR[0]} - {SENSOR[1]}",
-            f"echo sweep {chop} $&code $&diff",
-            "let code = code + 1",
+            "let index = 0",
+            f"while index < {CODES}",
+            "let value = diff[index]",
+            f"echo sweep {chop} $&index $&value",
+            "let index = index + 1",
             "end",
         ]
-    return common.deck(here, "sweep", "tb_fixed_code.sp", params, control, extra=[".option noopiter"])
+    return common.deck(here, "sweep", "tb_fixed_code.sp", params, control)
 
 
 def parse_sweep(log):

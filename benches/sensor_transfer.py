@@ -67,7 +67,7 @@ def keep(*pairs):
 
 
 def at_code(vdd, code):
-    return [f"let code = {code}", *calibration.code_lines(vdd), "op"]
+    return [f"let code = {code}", *calibration.code_lines(), "op"]
 
 
 def worst_margin(name, devices):
@@ -203,7 +203,7 @@ def powered_down(phase, vdd):
     # share is measured by strongarm_offset with a supply of its own.
     s = phase.suffix
     currents = supply_currents()
-    lines = [f"alter vchop dc = {phase.chop * vdd}", f"let code = trimmed{s}", *calibration.code_lines(vdd),
+    lines = [f"alter vchop dc = {phase.chop * vdd}", f"let code = trimmed{s}", *calibration.code_lines(),
              "alter vsen dc = 0", "tran 1n 100n",
              "let last = length(time) - 1",
              f"let vbias_step_mv = abs(v(xdut.vbias)[$&last] - vbias_on{s}) * 1e3",
@@ -223,7 +223,7 @@ def powered_down(phase, vdd):
 def chop_step(vdd, path):
     """Chop from low to high at the phase-1 crossing code, with the phase-2 operating point as the target."""
     phase = PHASES[1]
-    lines = ["let code = trimmed", *calibration.code_lines(vdd),
+    lines = ["let code = trimmed", *calibration.code_lines(),
              "if chop_known = 0", f"alter vchop dc = {vdd}", "op",
              *keep(("chop_final", "v(xdut.node_a) - v(xdut.node_b)")), "end",
              "echo chop_final_v = $&chop_final",

@@ -1,20 +1,20 @@
 * narrowgm testbench with the code and enable driven by the bench
 
-.param b0={floor(code/1)%2} b1={floor(code/2)%2} b2={floor(code/4)%2}
-.param b3={floor(code/8)%2} b4={floor(code/16)%2} b5={floor(code/32)%2}
-
 * supply and reference
 vsupply vdd_s 0 {vsup}
 rsupply vdd_s vdd 0.05
 iiref vdd iref {iref}
 
 * code lines and enable, 100 ohm like a stdcell driver
-vc0 c0_s 0 {b0*vsup}
-vc1 c1_s 0 {b1*vsup}
-vc2 c2_s 0 {b2*vsup}
-vc3 c3_s 0 {b3*vsup}
-vc4 c4_s 0 {b4*vsup}
-vc5 c5_s 0 {b5*vsup}
+* The bits follow one code source, so a dc sweep of vcode steps through the codes.
+.func bit(value, weight) {floor((value + 0.25) / weight) - 2 * floor((value + 0.25) / (2 * weight))}
+vcode code_level 0 {code}
+bc0 c0_s 0 v = {vsup} * bit(v(code_level), 1)
+bc1 c1_s 0 v = {vsup} * bit(v(code_level), 2)
+bc2 c2_s 0 v = {vsup} * bit(v(code_level), 4)
+bc3 c3_s 0 v = {vsup} * bit(v(code_level), 8)
+bc4 c4_s 0 v = {vsup} * bit(v(code_level), 16)
+bc5 c5_s 0 v = {vsup} * bit(v(code_level), 32)
 rc0 c0_s c0 100
 rc1 c1_s c1 100
 rc2 c2_s c2 100

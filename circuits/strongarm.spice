@@ -35,6 +35,16 @@ XT3 tail_c tail_gate vss vss sg13_lv_nmos w=8u l=4u ng=1 ; same as xt1
 XR5 third_a sense_enb vdd vdd sg13_lv_pmos w=7u l=4u ng=1 ; 0.22 V drop at tt
 XR6 third_b sense_enb vdd vdd sg13_lv_pmos w=7u l=4u ng=1 ; same as xr5
 
+* stage outputs held low after the search
+* With the loads and tails off these nodes float, and at -40 C the operating point of the
+* whole circuit with the sensor off did not converge.
+XPA pre_a sense_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, its leakage while searching is far below the stage current
+XPB pre_b sense_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xpa
+XPC sec_a sense_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xpa
+XPD sec_b sense_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xpa
+XPE third_a sense_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xpa
+XPF third_b sense_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xpa
+
 * strongarm latch
 XM7 drain_a third_b latch_tail vss sg13_lv_nmos w=8u l=0.5u ng=2 ; 4 um2, its offset divided by both gains
 XM8 drain_b third_a latch_tail vss sg13_lv_nmos w=8u l=0.5u ng=2 ; same as xm7

@@ -132,10 +132,10 @@ def test_calibration_timeline():
 
 
 def test_code_lines():
-    lines = calibration.code_lines(1.2)
-    assert len(lines) == 12
-    assert lines[0] == "let level = 1.2 * (floor(code / 1) - 2 * floor(code / 2))"
-    assert lines[-1] == "alter vc5 dc = $&level"
+    assert calibration.code_lines() == ["alter vcode dc = $&code"]
+    deck = (common.ROOT / "benches" / "tb_fixed_code.sp").read_text()
+    for bit in range(6):
+        assert f"bc{bit} c{bit}_s 0 v = {{vsup}} * bit(v(code_level), {2 ** bit})" in deck
 
 
 STOP = ('doAnalyses: TRAN:  Timestep too small; time = 1.02562e-08, timestep = 2.5e-21: trouble with node "vdd"\n'
