@@ -55,8 +55,10 @@ def calibration_deck(here):
              *(f"v(code{bit})" for bit in range(BITS)), LATCH_CLOCK, *SENSOR]
     # ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices. xtrtol keeps 7 up to the
     # last idle period, which cuts the power-up's time points by a third, and the tone runs at 1,
-    # since its gain read 0.2 dB low at 7. With the comparator clocked every cycle, 7 stopped two of
-    # ten mismatch samples on a time step too small (doc/failures.rst); strobed, it stops none.
+    # since its gain read 0.2 dB low at 7. Two of fifty runs stopped on a time step too small at a
+    # clock edge before the search, at trtol 1 as well, and passed with a largest step of 2 ns. A run
+    # that stops is therefore made again that way, and ngspice() accepts the stop only where that
+    # repeat follows it.
     control = [
         "set xtrtol=7",
         "save " + " ".join(saved),
@@ -65,6 +67,12 @@ def calibration_deck(here):
         "unset xtrtol",
         "delete all",
         "resume",
+        "let reached = time[length(time) - 1]",
+        f"if reached < {STOP_S - 1e-9:g}",
+        f"echo {common.RETRY_MARK} after a stop at $&reached",
+        "reset",
+        f"tran 0.1n {STOP_S:g} 0 2n",
+        "end",
         f"write {here.folder}/calibration.raw",
     ]
     return common.deck(here, "calibration", "tb_calibration.sp", params, control, extra=[model])
@@ -77,9 +85,9 @@ def code_lines():
 
 def sweep_deck(here):
     # A dc sweep of the code with the clock held low, so the comparator takes no part. Each point
-    # starts from the last, which takes half the iterations of separate operating points. KLU would
-    # factor faster but reports a singular matrix at the first point, where the inductors short
-    # the rf nets to their supplies.
+    # starts from the last, which takes half the iterations of separate operating points. At -40 C
+    # leakage leaves some nodes all but floating and the solver spent 107 s repivoting; 1 pA a volt
+    # from every node to ground keeps its pivots and moves node a less node b by under 0.1 uV.
     params = {"vsup": here.vdd, "iref": here.iref, "code": 0, "sense": 1, "chop": 0}
     control = []
     for chop in (0, 1):
@@ -94,7 +102,7 @@ def sweep_deck(here):
             "let index = index + 1",
             "end",
         ]
-    return common.deck(here, "sweep", "tb_fixed_code.sp", params, control)
+    return common.deck(here, "sweep", "tb_fixed_code.sp", params, control, extra=[".option rshunt=1e12"])
 
 
 def parse_sweep(log):

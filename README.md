@@ -8,7 +8,11 @@ the bias DAC so that the transconductance of the input device, not its
 current, lands on a target that rests on one `rppd` resistor. Two scaled
 replicas of the input device, with gates 66 mV apart, carry a current
 difference that a StrongARM comparator weighs against a mirrored reference
-current. Once the code is held, the sensor and comparator are powered down.
+current. The search runs twice, the second time with the sensor chopped
+(the step reversed and the reference current drawn from the other node),
+and the held code is the mean of the two pass codes, so the replicas', the
+loads' and the comparator's offsets cancel. Once the code is held, the
+sensor and comparator are powered down.
 
 ## Block diagram
 
@@ -24,11 +28,12 @@ current. Once the code is held, the sensor and comparator are powered down.
                      │
  iref ─ bias_ref ─ dac6: (8 + code) x iref/4 ─ Mb diode ─ vbias (decoupled)
                      │
-      Rstep centre tap: gate_a = vbias - 33 mV ─ MA + cascode ─ rsil RA, Icmp ─ node A
-                        gate_b = vbias + 33 mV ─ MB + cascode ─ rsil RB ──────── node B
-      strongarm (tails from the iref line): node A against node B while clk is high ─ cmp
+      Rstep centre tap: gate_a = vbias -+ 33 mV ─ MA + cascode ─ rsil RA ─ node A
+                        gate_b = vbias +- 33 mV ─ MB + cascode ─ rsil RB ─ node B
+      Istep steered by chop (into gate_b, then gate_a); Icmp drawn from node A, then node B
+      strongarm (own tail diode from the pmos line, latch clocked by the strobe): A against B ─ cmp
 
- clk, rst_n ─ sar_ctrl (d_cosim) ─ logic_io ─ code[5:0], sense_en ; done
+ clk, rst_n ─ sar_ctrl (d_cosim) ─ logic_io ─ code[5:0], sense_en, chop, strobe ; done
 ```
 
 | Block | File | Contents |
@@ -37,12 +42,12 @@ current. Once the code is held, the sensor and comparator are powered down.
 | lna_passives | circuits/lna_passives.spice | Cdc, Lg, Rbias, Ls, Ld, RL, tap C1 and C2, vcas feed and decoupling, vbias decoupling |
 | inductor_q10 | circuits/inductor_q10.spice | lumped inductor with Q 10 at 1.5 GHz |
 | dac6 | circuits/dac6.spice | 8-unit base and 6-bit binary PMOS current steering, unit iref/4 |
-| gm_sensor | circuits/gm_sensor.spice | Rstep network with its local step reference, source and sink, rsil loads with supply-side enable switches, cascoded Icmp sink with a charge balance on the iref line, comparator input filter |
-| strongarm | circuits/strongarm.spice | three resistor-loaded preamps whose tails are mirrored from the iref line and switched by the clock, StrongARM latch on a delayed clock, SR latch and output driver |
-| bias_ref | circuits/bias_ref.spice | iref diode, whose gate line also feeds gm_sensor and the comparator's tails, and the PMOS gate line for dac6 |
-| logic_io | circuits/logic_io.spice | sg13g2_stdcell buffers between the controller and the analog blocks |
+| gm_sensor | circuits/gm_sensor.spice | Rstep network with its local step reference, Istep source and sink steered by chop, rsil loads with supply-side enable switches, cascoded Icmp sink steered to node A or node B, a charge balance on the iref line, comparator input filter |
+| strongarm | circuits/strongarm.spice | three preamps with PMOS triode loads, on through the search, whose tails mirror a diode of the comparator's own fed from the PMOS line; a StrongARM latch clocked only in the decision cycles, SR latch and output driver; 87 fingers |
+| bias_ref | circuits/bias_ref.spice | iref diode, whose gate line also feeds gm_sensor, and the PMOS gate line for dac6 and the comparator's bias |
+| logic_io | circuits/logic_io.spice | sg13g2_stdcell buffers between the controller and the analog blocks, and the latch-based gate (sg13g2_lgcp_1) that passes the clock to the comparator only while the strobe is high |
 | narrowgm | circuits/narrowgm.spice | top level, wiring only |
-| sar_ctrl | rtl/sar_ctrl.sv, flow/ | SAR controller, run in ngspice through d_cosim, placed and routed on sg13g2_stdcell |
+| sar_ctrl | rtl/sar_ctrl.sv, flow/ | SAR controller of two chopped passes, run in ngspice through d_cosim, placed and routed on sg13g2_stdcell |
 | narrowgm_lna | model/narrowgm_lna.va | Verilog-A model of the trimmed amplifier and its sensor, compiled by OpenVAF |
 
 ## Results
