@@ -562,3 +562,79 @@ With two passes and the offset cases, the controller bench first took
 10.4 s against 8.8 s before. The window of each search was cut from 85 to
 72 cycles, which still catches a search longer than the 64 cycles allowed,
 and the bench takes 8.5 s.
+
+Comparator tails at twice their current
+---------------------------------------
+
+The first cut-back comparator sized its tail mirrors for 4 iref against a
+diode fed with iref/2, so every tail ran at twice its current. The load
+drops doubled and the first pair left saturation at ff_hot_rhigh. The tails
+are now 2 iref, four times the diode.
+
+Comparator with rppd loads
+--------------------------
+
+With rppd loads the first pair lost saturation at ff_hot_rhigh with its
+inputs at vdd - 0.065 V (VDS 0.074 V, gain 1.5), while the gain at
+ss_hot_rlow was only 2.2, because iref times an rppd resistance is largest
+at ff and smallest at ss. The loads are now PMOS devices in triode, whose
+resistance follows the room the input pair leaves. The raw offset sigma at
+ss_hot_rlow fell from about 0.8 mV to 0.33 mV (``strongarm_offset``, 10
+samples).
+
+Comparator leakage after the search
+-----------------------------------
+
+Each tail mirror leaks 0.18 uA at 125 C with its gate at 0, and the
+comparator drew 0.72 uA at ff_hot_rhigh with its clock low. The PMOS loads
+take their gates from sense_enb, so the supply path opens after the
+search, and the clock-low current is 0.11 uA.
+
+Comparator bench faults
+-----------------------
+
+Four faults of the first ``strongarm_offset`` were mended. The count of
+output crossings, taken as a mean times a length, rounded to 0.99999 and
+read as a missing edge, and is now compared with 0.5 and 1.5. The 10 uV
+trials were placed from the difference of two integrated nodes, which
+carried about 2 uV of error, so one landed on the wrong side; they are now
+placed from the input register. Source edges of 0.1 ns stopped the run at
+ff_cold_rhigh on a time step too small in sg13g2_buf_4, and are now 0.2 ns.
+A 50 ns time step from the idle phase onto a clock edge resolved the latch
+against 16 mV at its input (ff_cold_rhigh, sample 1), which was numerical
+and went away with a 5 ns step, so the bench now sets breakpoints from 2 ns
+before each rising edge.
+
+Comparator stages floating after the search
+-------------------------------------------
+
+With the loads and tails of the new comparator off, its stage outputs had
+no path to either supply. ``sparam`` at ss_cold_rlow trimmed to code 33,
+but the operating point with the sensor off then failed in every method
+ngspice has, since leakage at -40 C leaves such nodes all but floating.
+Minimum NMOS devices on sense_enb now hold the six stage outputs at vss
+after the search, and the same run gives 14.33 dB.
+
+Static sweep slow at -40 C
+--------------------------
+
+The chopped static sweep first took 128 separate operating points, 110 s
+at tt. A dc sweep of one code source, which starts each point from the
+last, took 44 s at tt but 186 s at ss_cold_rlow, 107 s of it in the
+solver's factorisation, because leakage at -40 C leaves nodes nearly
+floating and the solver re-pivoted. KLU factored it in 2 s but reported a
+singular matrix at several points, which the bench treats as a fault.
+``.option rshunt=1e12`` in the sweep deck, 1 pA a volt from every node to
+ground, brought the factorisation to 5 s and the sweep to 75 s, and moved
+node A less node B by under 0.1 uV.
+
+Power-up stopped at a clock edge
+--------------------------------
+
+With the power-up at trtol 7, two of fifty calibration runs (tt sample 6
+and ss_hot_rlow sample 7) stopped on a time step too small at a rising
+clock edge before the search, at 1.2 us and 5.0 us. The tt sample stopped
+at the same edge at trtol 1 as well, and with ``rshunt``, but ran through
+with a largest step of 2 ns in place of 5 ns. A run that stops is now made
+again from the start at trtol 1 with a 2 ns step, and the bench accepts the
+stop only where that repeat follows it.

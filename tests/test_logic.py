@@ -394,16 +394,9 @@ def test_reset_test_unreset_flop(rtl_copy, tmp_path):
     assert wrong
 
 
-def test_reset_test_planted_fault(rtl_copy, tmp_path):
-    patch = ROOT / "tests" / "faults" / "trial_bit_kept_on_cmp_high.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
-    unknown, wrong, _ = logic.reset_test(tmp_path, rtl_copy)
-    assert unknown == 0
-    assert any("after the search" in line for line in wrong)
-
-
-def test_reset_test_pass_two_fault(rtl_copy, tmp_path):
-    patch = ROOT / "tests" / "faults" / "pass_two_not_inverted.patch"
+@pytest.mark.parametrize("fault", ["trial_bit_kept_on_cmp_high", "pass_two_not_inverted"])
+def test_reset_test_planted_fault(rtl_copy, tmp_path, fault):
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
     unknown, wrong, _ = logic.reset_test(tmp_path, rtl_copy)
     assert unknown == 0

@@ -225,15 +225,20 @@ def test_done_timing(runs, threshold):
         assert waves.level("done", rise + LATENCY, end) == 1
 
 
+def high_between(waves, name, release, end, first, last):
+    """name is low from the release to edge first, high to edge last and low again to the end."""
+    start = waves.edge(release, first)
+    stop = waves.edge(release, last)
+    assert waves.level(name, release, start) == 0
+    assert waves.level(name, start + LATENCY, stop) == 1
+    assert waves.level(name, stop + LATENCY, end) == 0
+
+
 @pytest.mark.parametrize("threshold", THRESHOLDS)
 def test_sense_en(runs, threshold):
     waves = waves_for(runs, threshold)
     for release, end in waves.searches():
-        start = waves.edge(release, SYNC_CYCLES)
-        stop = waves.edge(release, SEARCH_CYCLES)
-        assert waves.level("sense_en", release, start) == 0
-        assert waves.level("sense_en", start + LATENCY, stop) == 1
-        assert waves.level("sense_en", stop + LATENCY, end) == 0
+        high_between(waves, "sense_en", release, end, SYNC_CYCLES, SEARCH_CYCLES)
 
 
 @pytest.mark.parametrize("threshold", THRESHOLDS)
@@ -253,11 +258,7 @@ def test_trial_codes(runs, threshold):
 def test_chop(runs, threshold):
     waves = waves_for(runs, threshold)
     for release, end in waves.searches():
-        start = waves.edge(release, FIRST_TRIAL + WIDTH * HOLD_CYCLES)
-        stop = waves.edge(release, SEARCH_CYCLES)
-        assert waves.level("chop", release, start) == 0
-        assert waves.level("chop", start + LATENCY, stop) == 1
-        assert waves.level("chop", stop + LATENCY, end) == 0
+        high_between(waves, "chop", release, end, FIRST_TRIAL + WIDTH * HOLD_CYCLES, SEARCH_CYCLES)
 
 
 @pytest.mark.parametrize("threshold", THRESHOLDS)

@@ -277,27 +277,57 @@ narrower than the transistor spread of the `retrim_pairings` runs.
 
 ## Controller and flow
 
-The `logic` bench runs sar_ctrl in d_cosim around the model, with its own
-comparator (the sign of `sense`, taken at the end of the clock's high
-phase). Over the 27 cases of 1.08, 1.2 and 1.32 V, -40, 27 and 125 C and
-18, 20 and 22 uA, it checks that each search ends within 80 cycles on the
-code at which the model's sense changes sign, found by a sweep of the
-model in the same bench, that a low pulse on rst_n after a 60 C
-temperature step ends on the new code, and that a comparator held high or
-low ends on code 0 or 63. It also compiles and runs `rtl/tb_reset.sv` in
-Icarus, which counts every X or Z bit of the outputs in reset, after the
-release, after done and after a reset in mid-search. In the CI run named
-under Results it reported no failure and no unknown output, with searches
-of at most 31 cycles.
+sar_ctrl searches twice. After the reset release has passed two
+synchroniser flops it raises sense_en and waits six cycles for the bias to
+settle from the supply ramp. Pass 1 then tries each bit from the MSB down
+with chop low, four cycles a trial, and keeps the bit when cmp reads low.
+chop then rises, the code returns to 32 and four cycles pass while the
+sensor's step reverses. Pass 2 tries the bits again and keeps a bit when
+cmp reads high, since chop has reversed the sensor's signal. The held code
+is the mean of the two pass codes, rounded half up, and done rises with
+sense_en and chop falling on the 61st rising edge after the release.
 
-The search holds four settle cycles after sense_en rises and four cycles a
-trial. These counts rest on the settling of the whole circuit with the
-clock held low (scratch decks of the extracted core at every corner): a
-16-LSB code step, the largest of the search, leaves at most 0.082 LSB at
-the comparator after four cycles (ff_hot_rhigh), and sense_en rising
-leaves at most 0.030 LSB after seven, the first decision, once the iref
-line is charge-balanced. Every decision then sits within 0.1 LSB of its
-settled value.
+| Edge after the release | Action |
+|---|---|
+| 1, 2 | release synchroniser |
+| 3 | sense_en rises, six settle cycles |
+| 9 | pass 1, first trial at code 32 |
+| 11 to 12 | strobe high, latched by logic_io while clk is low |
+| 13 | first deciding edge: cmp sampled, next trial set |
+| 33 | last decision of pass 1, chop rises, code 32, four cycles of chop settle |
+| 37 to 61 | pass 2, deciding edges 41 to 61 |
+| 61 | held code = (pass 1 + pass 2 + 1) / 2, done rises, sense_en and chop fall |
+
+The comparator is clocked only in the decision cycle of each trial: strobe
+is high in the cycle before it, logic_io's sg13g2_lgcp_1 latches it while
+clk is low, and the comparator's clock is clk and the latched strobe. The
+counts are parameters of the RTL (SETTLE_CYCLES, CHOP_SETTLE_CYCLES and
+HOLD_CYCLES). Each pass code must lie inside the DAC, so a trim whose pass
+code ends on 0 or 63 fails its bench.
+
+The `logic` bench runs sar_ctrl in d_cosim around the model, with its own
+comparator: the sign of `sense`, reversed while chop is high, taken at the
+end of a clock high phase only when the strobe was latched, as logic_io
+does. Over the 27 cases of 1.08, 1.2 and 1.32 V, -40, 27 and 125 C and 18,
+20 and 22 uA, each with a comparator offset of 3 LSB and a sensor mismatch
+of 3.5 LSB of either sign in turn, it checks that each search ends within
+64 cycles with a held code within 1 LSB of the code at which the model's
+own sense changes sign (found by a sweep of the model in the same bench),
+that every trial follows from the decisions before it, that the held code
+is the rounded mean of the pass codes, that the strobe is asserted twelve
+times a search, that a low pulse on rst_n after a 60 C temperature step
+ends on the new code, and that a comparator held high or low ends on
+code 32 (pass codes 0 and 63). It also compiles and runs
+`rtl/tb_reset.sv` in Icarus, which counts every X or Z bit of the outputs,
+chop and strobe included, in reset, after the release, after done and
+after a reset in mid-search.
+
+The settle counts rest on the `calibration` bench, which reads node A less
+node B at the instant the comparator's latch fires in every trial of the
+power-up and compares it with the static sweep at the same code and phase.
+The first decision of each pass is held to 0.1 LSB by row
+`cal_first_decision`, and the largest error of any decision is printed as
+`decision_error_max_lsb`.
 
 The `flow` bench runs the stock OpenROAD flow (`$FLOW_HOME`, platform
 ihp-sg13g2) on sar_ctrl with `flow/config.mk` and `flow/sar_ctrl.sdc`: a
@@ -481,7 +511,9 @@ could make, which signoff applies to a copy of the project:
 | `replicas_outside` | the input rows drawn in the old order, MA MA MB MB outside the ten M1 units | rows `replica_a_second_moment` and `replica_b_second_moment` of `signoff/core.toml` (639.9% and 319.9% against 1%) |
 | `icmp_sink_one_finger_short` | the Icmp sink drawn with 65 iref diode fingers instead of 66 | row `sensor_ratio` at every corner (Icmp / Istep 48.92 to 49.34) |
 | `rl_half_length` | RL drawn with half its length, about 98 ohm | row `s21` at every corner (11.32 to 11.97 dB); the model's S21 falls with the transistors' (11.83 against 11.67 dB at tt, `signoff sim` of the patched copy before the sensor's step grew), because the model reads RL from lna_passives |
-| `trial_bit_kept_on_cmp_high` | the controller keeps the trial bit when cmp is high | row `logic_failures` (76 failed checks in a run of the patched copy) |
+| `icmp_branch_on_node_a` | the phase-2 chop switch of the Icmp branch wired to drain_a, so Icmp stays on node A with chop high | row `main_gain_typical`: the calibration bench finds no phase-2 crossing and fails (`signoff sim` of the patched copy at tt) |
+| `trial_bit_kept_on_cmp_high` | the controller keeps the trial bit when cmp is high | row `logic_failures` (656 failed checks in a run of the patched copy) |
+| `pass_two_not_inverted` | pass 2 uses the comparator's decision without inverting it | row `logic_failures` (370 failed checks in a run of the patched copy) |
 
 In the CI run named under Results signoff caught all five: the three of
 `signoff/narrowgm.toml` with the figures above, and the two of
@@ -491,15 +523,15 @@ In the CI run named under Results signoff caught all five: the three of
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| sparam | command | SAR trim through the comparator, then .sp from 0.1 to 10 GHz and .noise from 1 to 2 GHz, with a Touchstone file and the noise figure curve |
+| sparam | command | the chopped SAR trim through the comparator (both passes and the rounded mean), then .sp from 0.1 to 10 GHz and .noise from 1 to 2 GHz, with a Touchstone file and the noise figure curve |
 | sparam_fixed | command | the same with the code fixed at 20, the typical trim |
-| calibration | command | vdd ramp, reset release, SAR search by the controller in d_cosim, sensor off, 1.5 GHz tone, and a 64-code sweep of the same circuit |
+| calibration | command | vdd ramp, reset release, the chopped search by the controller in d_cosim, sensor off, 1.5 GHz tone; then the chopped static sweep, a dc sweep of the code in each phase with the clock held low, whose crossing codes are combined by the controller's rounding; and node A less node B at every latch firing against that sweep |
 | drift | command | trim, then `delvto` of 60 mV on the inner instances of M1, MA and MB found by their gate nets, trim again |
 | retrim | command | trim at the corner, hold the code at the other supply and temperature extremes, trim again at the other temperature |
 | dac_dnl | deck | DAC current at every code with its real load, DNL, INL and compliance |
-| sensor_transfer | command | sensor operating point at the crossing and at code 63, step, Icmp, off current and vbias step, with M1, the replicas and their cascodes found by their nets in the netlist given |
-| sensed_gm | command, records only | trim by clocked trials, then the comparator's trip found through a probe source at its input at the trimmed code and the code above, and M1's gm interpolated to it |
-| strongarm_offset | deck | comparator offset by a binary search of single clock edges at two common modes, decision time, output crossings and clock-low current, with the tails biased from an iref diode |
+| sensor_transfer | command | sensor operating point at the crossing and at code 63 in both phases, step, Icmp, the margin of the sources behind the steering switches, off current and vbias step, and the settling of node A less node B after chop steps, with M1, the replicas and their cascodes found by their nets in the netlist given |
+| sensed_gm | command, records only | the chopped trim by clocked trials, then in each phase the comparator's trip found through a probe source at its input at the pass code, and M1's gm interpolated to the mean of the two phases' trip points |
+| strongarm_offset | deck | the comparator's trip in each phase's source conditions (the Icmp branch on one input, then the other) at two common modes, by a successive approximation of strobed decisions, each preceded by one of the other sign; the offset that reaches the code, the decision time at 10 uV, metastable decisions, the kick on vbp and the clock-low current |
 | core_gate_cap | deck, core.toml | gate-port capacitance of lna_core at 1.5 GHz, biased at code 20 |
 | layout_rules | command, core.toml | centroids, second moments, substrate tie distance and wide-metal spacing measured on the GDS |
 | model | command | block runs at the corner, the model's fit, the transistor trim, .sp and .noise of both, two-tone IIP3 of the model |
@@ -575,13 +607,13 @@ temperature (row `retrim_recovered`).
   66 mV in place of 50 mV while Icmp / Istep stays 50 and the gm target
   (25 / Rstep) stays put. Over 50 mV the MA against MB threshold draw left
   the sensed gm's sigma at 2.87% against 2.5%.
-- The comparator has three resistor-loaded preamps ahead of the StrongARM
-  latch, whose clock is delayed by 8.1 to 10.5 ns. A latch alone missed
-  the offset budget about fivefold with the inputs near vdd, and two
-  preamps with iref-biased tails missed it about twofold at ss_hot_rlow.
-  The tails are mirrors of the iref diode behind a 20 kohm and 12 pF filter,
-  switched by thick-oxide devices, because thin ones of the width needed
-  leaked 2.2 uA at ff_hot_rhigh with the clock low.
+- The comparator has three preamps with PMOS triode loads ahead of the
+  StrongARM latch, on through the whole search, and only the latch is
+  clocked. A static preamp offset cancels between the two passes, and the
+  inputs and the bias lines see no clock edge. The loads' resistance
+  follows the room that the input pair leaves over the corners, where an
+  rppd load lost half the first gain at ss_hot_rlow. After the search the
+  loads and tails are off and the stage outputs are held at vss.
 - A device with its source and drain on sense_enb and its gate on the iref
   line balances the channel charge that the Icmp mirror takes from the line
   when the sensor powers down.
@@ -590,9 +622,13 @@ temperature (row `retrim_recovered`).
 - Each drawn input row has a spare unit with every terminal on vss. With
   18 equal units a row no order brings the second moments of MA and MB
   within 1% of M1's (1.1% at best), and 19 slots reach 0.22%.
-- The search takes 31 clock cycles from the reset release, where the plan
-  aimed at 40: two synchroniser edges, one edge out of idle, four settle
-  cycles and six trials of four.
+- The search takes 61 clock cycles from the reset release, within the 64
+  that the chopped plan allows: two synchroniser edges, one edge out of
+  idle, six settle cycles, six trials of four, four cycles of chop settle
+  and six trials of four.
+- The calibration bench's reference is a dc sweep of one code source that
+  drives the six code lines of the testbench, in each phase, where the plan
+  had separate operating points.
 
 The datasheet is `doc/datasheet.rst`. The failures behind these changes are in `doc/failures.rst`, and the
 review's findings with the runs that cover them in `doc/design_review.rst`.
