@@ -10,7 +10,10 @@ current, lands on a target set by one ``rppd`` resistor. Two replicas of
 the input device, with gates 66 mV apart, carry a current difference that a
 StrongARM comparator weighs against a mirrored reference current, so the
 trimmed gain holds within 1.5 dB over process, supply and temperature.
-The sensor and comparator are powered down once the code is held.
+The search runs twice, the second time with the sensor chopped, and the
+held code is the mean of the two, so the sensor's and the comparator's
+offsets cancel. The sensor and comparator are powered down once the code
+is held.
 
 The IP consists of the analog macro ``narrowgm`` (hand-written SPICE, core
 drawn) and the controller ``sar_ctrl`` (SystemVerilog, placed and routed on
@@ -48,10 +51,17 @@ Analog macro ``narrowgm``:
    * - sense_en
      - input
      - high powers the replicas, step network, Icmp sink and comparator
+   * - chop
+     - input
+     - low: Istep into gate_b and Icmp from node A; high: Istep into
+       gate_a and Icmp from node B, which reverses the sensor's signal
+   * - strobe
+     - input
+     - latched while clk is low; the comparator evaluates in the clk high
+       phase that follows a latched high strobe
    * - clk
      - input
-     - comparator clock (the controller clock); the comparator evaluates
-       while clk and sense_en are both high
+     - the controller clock
    * - cmp
      - output
      - comparator decision, high when gm is above target
@@ -81,6 +91,13 @@ Controller ``sar_ctrl``:
    * - sense_en
      - output
      - low in reset, high during the search, low once done
+   * - chop
+     - output
+     - low in reset and in the first pass, high in the second, low once
+       done
+   * - strobe
+     - output
+     - high in the cycle before each decision cycle
    * - done
      - output
      - high while the code is held
@@ -130,9 +147,13 @@ Power-up and calibration
 
 The supply ramps with rst_n low. rst_n may be released at any time after
 vdd has settled. The release passes a two-flop synchroniser, then the
-controller raises sense_en, waits 4 cycles for the mirror and sensor to
-settle, and tries each bit from the MSB down for 4 cycles, keeping it when
-cmp is low. It then drops sense_en and raises done.
+controller raises sense_en and waits 6 cycles for the bias to settle from
+the ramp. The first pass tries each bit from the MSB down for 4 cycles with
+chop low, keeping it when cmp is low. chop then rises and the code returns
+to 32 for 4 cycles, and the second pass keeps a bit when cmp is high. The
+held code is the mean of the two pass codes, rounded half up. The
+controller then drops sense_en and chop and raises done. The comparator is
+clocked only in the last cycle of each trial.
 
 .. list-table::
    :header-rows: 1
@@ -142,17 +163,21 @@ cmp is low. It then drops sense_en and raises done.
    * - release synchronised, sense_en raised
      - 3
    * - settling
-     - 4
-   * - six trials
+     - 6
+   * - first pass, six trials
      - 24
-   * - done raised, sense_en dropped
-     - 31 (3.1 us at 10 MHz)
+   * - chop raised, code 32, settling
+     - 4
+   * - second pass, six trials
+     - 24
+   * - held code set, done raised, sense_en and chop dropped
+     - 61 (6.1 us at 10 MHz)
 
 The bias settles through Rbias and Cdc after done. The calibration bench
 starts its 1.5 GHz tone 0.6 us after done, when the supply current of two
 successive clock periods differs by less than 0.5% (at most 0.077%, at
-ff_hot_rhigh). A search that ends on code 0 or 63 shows that the target
-lies outside the DAC range; every corner trims to code 9 to 43.
+ff_hot_rhigh). A pass that ends on code 0 or 63 shows that the target,
+with the sensor's offset of that pass, lies outside the DAC range.
 
 Re-trim
 -------

@@ -401,3 +401,92 @@ operating points of the kit's models.
        to 0.4 LSB at each corner by the offset rows above, and the sensed
        gm is recorded through the clocked comparator.
      - The offset rows of AB3-1 and ``make sensor-mismatch``.
+
+Review of the design with the sensor path repaired
+--------------------------------------------------
+
+A fourth review took the design with the interleaved core and the
+three-preamp comparator, and worked by reading, hand calculation and the
+project's own records, with a static run of ``sensor_transfer`` over 30
+samples at the slow corners and a calibration run at a condition inside the
+specification's range. The fixes are the chopped sensor and the modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV4-1
+     - The comparator's corner limits were set with the LSB of tt, but one
+       LSB is 2.07% of gm at tt and 1.18% at ss_hot_rlow. The MA against
+       MB threshold draw over the step is 1.8% of gm at tt and about 2.3%
+       at the slow corners, where the step shrinks to 52 to 54 mV, so the
+       sensor alone gave 2.52% at ss_hot_rlow and 2.47% at ss_cold_rlow
+       against the 2.5% budget.
+     - no comparator can meet the sensed-gm budget at the slow corners
+     - The search runs twice, the second time with the step reversed and
+       Icmp drawn from node B, and the held code is the mean of the two
+       pass codes, so the replicas', the loads' and the comparator's
+       offsets cancel to first order. SENSED_GM_FIX
+     - ``make sensor-mismatch``: the sensed gm through the chopped search
+       at tt, ss_hot_rlow and ss_cold_rlow, 30 samples each, with each
+       phase's static figure beside it (``records/sensor_mismatch.txt``).
+   * - RV4-2
+     - Kept one device a finger, the three-preamp comparator's 464 pair
+       fingers would take a calibration run to about 1090 devices, and
+       merging the sensor's load switches by role would lose the average
+       of their per-instance length draws.
+     - the drawing step misses its cost budget
+     - With the chop the comparator is cut back to 87 fingers. The merge
+       by channel length belongs to the drawing of the comparator and the
+       sensor, which is not built yet.
+     - Not covered yet, because the comparator and the sensor are not
+       drawn.
+   * - RV4-3
+     - The comparator's 12 pF tail filter hung on the iref line through
+       20 kohm, a slow mode of about 0.45 us that a wake from stand-by
+       would have to recharge, and the benches drive iref from an ideal
+       source on vdd.
+     - wake time over budget; stand-by bench not buildable
+     - The comparator's tails mirror a diode of its own, fed from the
+       PMOS line of bias_ref while sense_en is high, with no filter. The
+       vcas bypass and the stand-by bench's own iref supply belong to the
+       modes, which are not built yet.
+     - The comparator's part by ``strongarm_offset`` (``vbp_kick_mv``)
+       and by row ``cal_first_decision``; the wake is not covered yet,
+       because the modes are not built.
+   * - RV4-4
+     - The controller changes the code on the deciding edge and uses the
+       decision made in the high phase before the next one, so the sensor
+       has 310 ns, not 400 ns, and the settle figures were read a cycle
+       late.
+     - settling margin overstated about twofold
+     - The calibration bench reads node A less node B at the instant the
+       comparator's latch fires in every trial of the power-up and
+       compares it with the static sweep at that code and phase. SETTLE_FIX
+     - ``decision_error_max_lsb`` of ``calibration`` at every corner and
+       sample.
+   * - RV4-5
+     - Ten fixed seeds cannot resolve the offset limits within 10%, and no
+       offset ran at an ff corner.
+     - rows marked met give false assurance
+     - Offset rows at ff_hot_rhigh and ff_cold_rhigh join those at tt,
+       ss_hot_rlow and ss_cold_rlow, raw offset rows of each phase run at
+       every corner, and a 50-sample record at every locked corner is
+       kept outside CI. OFFSET_FIX
+     - ``make offset-record`` (``records/comparator_offset.txt``) and the
+       offset rows of ``signoff/narrowgm.toml``.
+   * - RV4-6
+     - The search began before the bias had settled from the power-up:
+       the comparator's filter on the iref line left the line 21 mV short
+       at the first decision at ss_hot_rlow, about 4 LSB, which breaks the
+       calibration row where the crossing lies a few codes below 32.
+     - breaks the specification's calibration row inside its range
+     - The comparator's bias is off the iref line and the controller waits
+       six cycles after sense_en rises. FIRST_FIX
+     - Rows ``cal_first_decision`` and ``cal_first_decision_mismatch``
+       of ``calibration``, at most 0.1 LSB at every corner and sample.

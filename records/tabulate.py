@@ -19,7 +19,10 @@ COLUMNS = [
     ("mV per LSB", "sensor_transfer.mv_per_lsb", "{:.2f}"),
     ("Icmp / Istep", "sensor_transfer.icmp_over_istep", "{:.2f}"),
     ("drain offset (mV)", "sensor_transfer.replica_drain_offset_mv", "{:.1f}"),
-    ("comparator offset (mV)", "strongarm_offset.offset_mv", "{:.4f}"),
+    ("comparator trip, chop low (mV)", "strongarm_offset.offset_phase1_mv", "{:.4f}"),
+    ("comparator offset reaching the code (mV)", "strongarm_offset.offset_mv", "{:.4f}"),
+    ("decision at 10 uV (ns)", "strongarm_offset.decision_10uv_ns", "{:.2f}"),
+    ("metastable decisions", "strongarm_offset.metastable_events", "{:.0f}"),
     ("DAC DNL (LSB)", "dac_dnl.dac_dnl_max_lsb", "{:.3f}"),
 ]
 
