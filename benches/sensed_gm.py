@@ -40,7 +40,7 @@ def operating_point(devices, gm, diff):
 
 def control(devices, half):
     # vectors kept across analyses are made first, in the const plot
-    kept = ["below", "above", "low", "high", "middle"]
+    kept = ["below", "above", "low", "high", "middle", *FIGURES]
     kept += [f"{name}{suffix}" for suffix in PHASES
              for name in ("trip_below", "diff_below", "diff_above", "gm_below", "gm_above")]
     lines = ["set num_threads=1", *(f"let {name} = 0" for name in kept), "alterparam vtrip = 0"]

@@ -638,3 +638,23 @@ at the same edge at trtol 1 as well, and with ``rshunt``, but ran through
 with a largest step of 2 ns in place of 5 ns. A run that stops is now made
 again from the start at trtol 1 with a 2 ns step, and the bench accepts the
 stop only where that repeat follows it.
+
+Sensor power-down failing at -40 C
+----------------------------------
+
+In the sensed-gm record, ``sensor_transfer`` stopped in 22 of 30 samples
+at ss_cold_rlow, and at the crossing ss_cold_rhigh_lv, because the
+operating point of its power-down run (sensor off, trouble at node iref)
+failed in every method ngspice has. With the sensor and the comparator off
+at -40 C, leakage leaves some nodes all but floating. ``.option
+rshunt=1e12`` in that deck gives them a solution, and the failed sample 1
+then gave the same figures as the runs that had passed.
+
+Sensed-gm figures lost between analyses
+---------------------------------------
+
+The first chopped ``sensed_gm`` made its figures in milli-units after each
+phase's operating points and printed them at the end, by which time later
+analyses had hidden them, so every sample stopped on ``&trip_below_mv: no
+such variable``. The figures are now made before the first analysis, in
+the const plot, with the other vectors the bench keeps.
