@@ -71,6 +71,7 @@ def calibration_deck(here):
         f"if reached < {STOP_S - 1e-9:g}",
         f"echo {common.RETRY_MARK} after a stop at $&reached",
         "reset",
+        "save " + " ".join(saved),
         f"tran 0.1n {STOP_S:g} 0 2n",
         "end",
         f"write {here.folder}/calibration.raw",

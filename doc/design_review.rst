@@ -467,7 +467,11 @@ specification's range. The fixes are the chopped sensor and the modes.
      - settling margin overstated about twofold
      - The calibration bench reads node A less node B at the instant the
        comparator's latch fires in every trial of the power-up and
-       compares it with the static sweep at that code and phase. SETTLE_FIX
+       compares it with the static sweep at that code and phase. Over
+       the five corners with ten samples each (``signoff sim`` of
+       ``calibration`` at 6ac7d05, the 48 runs that gave figures), the
+       largest error of any decision was 0.092 LSB (ff_hot_rhigh), with
+       four cycles a trial.
      - ``decision_error_max_lsb`` of ``calibration`` at every corner and
        sample.
    * - RV4-5
@@ -477,7 +481,10 @@ specification's range. The fixes are the chopped sensor and the modes.
      - Offset rows at ff_hot_rhigh and ff_cold_rhigh join those at tt,
        ss_hot_rlow and ss_cold_rlow, raw offset rows of each phase run at
        every corner, and a 50-sample record at every locked corner is
-       kept outside CI. OFFSET_FIX
+       kept outside CI. Over 50 samples at each
+       corner the raw trip sigma is 0.32 to 0.43 mV in either phase,
+       against 1 mV, and the offset that reaches the code is 0.0009 mV at
+       most, the resolution of the bench.
      - ``make offset-record`` (``records/comparator_offset.txt``) and the
        offset rows of ``signoff/narrowgm.toml``.
    * - RV4-6
@@ -487,6 +494,9 @@ specification's range. The fixes are the chopped sensor and the modes.
        calibration row where the crossing lies a few codes below 32.
      - breaks the specification's calibration row inside its range
      - The comparator's bias is off the iref line and the controller waits
-       six cycles after sense_en rises. FIRST_FIX
+       six cycles after sense_en rises. In
+       the same runs the first decision of each pass lay within 0.054 LSB
+       of the static sweep (ff_hot_rhigh) and within 0.036 LSB at
+       ss_hot_rlow, against 4 LSB before.
      - Rows ``cal_first_decision`` and ``cal_first_decision_mismatch``
        of ``calibration``, at most 0.1 LSB at every corner and sample.

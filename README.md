@@ -355,29 +355,26 @@ strongarm_offset --corner CORNER --samples 0` with the extracted core.
 | trimmed code | 9 to 43 | ff_cold_rhigh_hv, ss_hot_rlow_lv |
 | S21 at 1.5 GHz, trimmed | 13.72 to 14.37 dB | ff_cold_rhigh_lv, ss_hot_rlow_lv and _hv |
 | NF at 1.5 GHz | 1.44 to 2.30 dB | ff_cold_rlow_lv, ss_hot_rhigh_hv |
-| S11 at 1.5 GHz | -39.9 to -20.8 dB | ff_cold_rhigh_hv, ss_hot_rlow_hv |
+| S11 at 1.5 GHz | -39.8 to -20.8 dB | ff_cold_rhigh_hv, ss_hot_rlow_hv |
 | Rollet K, least | 4.1 | ff_hot_rhigh_hv |
 | replica and cascode VDS - Vdsat at code 63, least | 0.087 V | ff_hot_rlow_lv |
 | sensor signal, least | 0.69 mV per LSB | ss_cold_rlow_hv |
-| Icmp / Istep | 49.65 to 50.09 | ff_cold_rlow_hv, ss_cold_rhigh_lv |
-| replica drain against the M1 drain, most | 44.0 mV | ff_hot_rhigh_hv |
-| DAC DNL, most | 0.004 LSB | ss_hot_rlow_lv |
-| sensor and comparator current, off, most | 0.870 uA | ff_hot_rlow_hv, ff_hot_rhigh_hv |
+| Icmp / Istep | 49.68 to 50.12 | ff_cold_rlow_hv, ss_cold_rhigh_lv |
+| replica drain against the M1 drain, most | 43.9 mV | ff_hot_rhigh_hv |
+| comparator decision at 10 uV, slowest | 1.62 ns | ss_hot_rhigh_lv |
+| DAC DNL, most | 0.004 LSB | ss_cold_rhigh_lv and two more |
+| sensor and comparator current, off, most | 1.007 uA | ff_hot_rlow_hv, ff_hot_rhigh_hv |
 
 These come from `records/crossings.md`, made by `make crossings` from
-commit 6cb0b4b. Every row of `signoff/narrowgm.toml` that these benches
-feed is met at every crossing but one, and every code stays at least 9
-codes from either end of the DAC. At ss_hot_rhigh_lv (ss, 1.08 V, 125 C,
-high rppd and rsil) `strongarm_offset` stopped, because in two trials of
-its search the latch had not resolved 19 ns after the clock, so that
-corner has no comparator offset or clock-low current. Those trials lie
-within a few uV of the trip point, where the latch starts from near
-balance. In the whole circuit at that crossing the trim ends on code 28,
-one below the sensor's static crossing, as at every locked corner. The
-miss is listed in `signoff/pending`. The off current of the sensor and
-comparator is leakage, largest at 125 C and 1.32 V with ff transistors;
-the comparator's share is read with its clock held low, as logic_io holds
-it while sense_en is low (`doc/failures.rst`).
+commit 83bd613. Every row of `signoff/narrowgm.toml` that these benches
+feed is met at every crossing, every code stays at least 9 codes from
+either end of the DAC, and no comparator decision was left undecided. The
+off current of the sensor and comparator, leakage that is largest at
+125 C and 1.32 V with ff transistors, reaches 1.007 uA at the two hot
+high-supply crossings against the plan's 1 uA, because the n-wells of the
+sensor's two 200 um chop switches add about 0.1 uA there. It is listed in
+`signoff/pending`. The comparator's share is read with its clock held low
+and sense_enb high, as after the search.
 
 The sensed gm is recorded over 30 mismatch samples by `make
 sensor-mismatch` (`records/sensor_mismatch.txt`, made from commit
