@@ -431,10 +431,14 @@ specification's range. The fixes are the chopped sensor and the modes.
      - The search runs twice, the second time with the step reversed and
        Icmp drawn from node B, and the held code is the mean of the two
        pass codes, so the replicas', the loads' and the comparator's
-       offsets cancel to first order. SENSED_GM_FIX
+       offsets cancel to first order. The
+       sensed gm's sigma through the chopped search is 0.71% at tt,
+       0.58% at ss_hot_rlow and 0.82% at ss_cold_rlow over 30 samples,
+       against 1.0%, where each phase alone gives 2.2% to 3.2%.
      - ``make sensor-mismatch``: the sensed gm through the chopped search
        at tt, ss_hot_rlow and ss_cold_rlow, 30 samples each, with each
-       phase's static figure beside it (``records/sensor_mismatch.txt``).
+       phase's static figure beside it (``records/sensor_mismatch.txt``,
+       from 83bd613).
    * - RV4-2
      - Kept one device a finger, the three-preamp comparator's 464 pair
        fingers would take a calibration run to about 1090 devices, and
@@ -485,8 +489,8 @@ specification's range. The fixes are the chopped sensor and the modes.
        corner the raw trip sigma is 0.32 to 0.43 mV in either phase,
        against 1 mV, and the offset that reaches the code is 0.0009 mV at
        most, the resolution of the bench.
-     - ``make offset-record`` (``records/comparator_offset.txt``) and the
-       offset rows of ``signoff/narrowgm.toml``.
+     - ``make offset-record`` (``records/comparator_offset.txt``, from
+       0aa98b6) and the offset rows of ``signoff/narrowgm.toml``.
    * - RV4-6
      - The search began before the bias had settled from the power-up:
        the comparator's filter on the iref line left the line 21 mV short

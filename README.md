@@ -376,33 +376,51 @@ sensor's two 200 um chop switches add about 0.1 uA there. It is listed in
 `signoff/pending`. The comparator's share is read with its clock held low
 and sense_enb high, as after the search.
 
-The sensed gm is recorded over 30 mismatch samples by `make
-sensor-mismatch` (`records/sensor_mismatch.txt`, made from commit
-6cb0b4b with the extracted core). The record takes the crossing through
-the clocked comparator (`benches/sensed_gm.py`): it trims by clocked
-trials, then finds by clocked trials the voltage of a probe source between
-node A and the comparator's input at which the comparator trips, at the
-trimmed code and at the code above, and interpolates M1's gm to the
-comparator's own trip point, so that the DAC's steps do not enter. A
-sample takes 116 to 166 CPU s.
+The sensed gm is recorded over 30 mismatch samples at tt, ss_hot_rlow and
+ss_cold_rlow by `make sensor-mismatch` (`records/sensor_mismatch.txt`,
+made from commit 83bd613 with the extracted core). The record takes the
+crossing through the chopped search and the clocked comparator
+(`benches/sensed_gm.py`): it trims by clocked trials in both passes, then
+in each phase finds by clocked trials the voltage of a probe source
+between node A and the comparator's input at which the comparator trips
+at the pass code, takes the static step to the code above from operating
+points, and interpolates M1's gm to the mean of the two phases' trip
+points, so that neither the DAC's steps nor the rounding enter. A sample
+takes about 125 CPU s at tt. Beside it, `sensor_transfer` gives each
+phase's static figure, M1's gm at the code where node A first rises above
+node B (chop low) or node B above node A (chop high), with the clock held
+low.
 
-| Record | Budget | tt | ss_hot_rlow |
-|---|---|---|---|
-| sigma over mean of M1's gm at the clocked comparator's trip point | at most 2.5% | 2.24% | 2.68%, not met |
-| sigma over mean of M1's gm at the static crossing code, clock held low | at most 2.5% | 2.37% | |
+| Record | Budget | tt | ss_hot_rlow | ss_cold_rlow |
+|---|---|---|---|---|
+| sigma over mean of M1's gm at the mean of the two phases' trip points, through the chopped search | at most 1.0% | 0.71% | 0.58% | 0.82% |
+| the same at the static crossing code with chop low, clock held low | printed | 2.16% to 2.74% over the three corners | | |
+| the same with chop high | printed | 2.56% to 3.20% over the three corners | | |
 
-At tt the comparator adds little to the sensor's own spread. At
-ss_hot_rlow its offset sigma is above its 0.4 LSB share (row
-`comparator_offset_ss_hot`), and the record misses the budget by the
-same cause; both stand in `signoff/pending`. Through S21's dependence on
-gm (about gm^0.65) 2.24% is about 0.13 dB at tt, inside the 0.3 dB
-mismatch budget. The static figure includes the DAC's step, since it is
-M1's gm at the code where node A first rises above node B. With the
-earlier 50 mV step the static run gave 2.87% on the extracted core (3.79%
-on the schematic, where each of the eight MA and MB instances draws one
-channel length and the extraction gives every finger its own); the step
-is now 66 mV, with Istep and Icmp grown together so that the gm target
-stays put (`doc/failures.rst` lists the three attempts).
+Each phase on its own carries the MA against MB threshold draw and the
+load and comparator offsets, 2.2% to 3.2% of gm, and the two phases' codes
+lie up to 9 codes apart in a sample (38 and 47 at ss_hot_rlow); their mean
+cancels those terms. What stays is Icmp against Istep, Rstep, the match of
+M1 to the replicas and the quantisation of the trip search. Through S21's
+dependence on gm (about gm^0.65) 0.82% is about 0.05 dB. The static
+figures include the DAC's step, since they are M1's gm at a code.
+
+The comparator's offset is recorded over 50 mismatch samples at every
+locked corner by `make offset-record` (`records/comparator_offset.txt`,
+from commit 0aa98b6, whose comparator and bench are those of this
+release), against the limits of its rows.
+
+| Figure | Limit | Over the five corners, 50 samples each |
+|---|---|---|
+| sigma of the trip in each phase, inputs at vdd - 0.065 V or vdd - 0.165 V | at most 1 mV | 0.318 mV (ss_cold_rlow) to 0.432 mV (ff_cold_rhigh) |
+| sigma of the offset that reaches the code, half the difference of the two trips | 0.29 to 0.45 mV by corner | at most 0.00087 mV, the resolution of the bench |
+| decision time at 10 uV | at most 45 ns | at most 1.67 ns (ss_hot_rlow) |
+| decisions still open 49 ns after the clock | printed | one in each of two samples at ss_hot_rlow, none elsewhere |
+| clock-low current, sense_enb high | at most 1 uA | at most 0.12 uA (ff_hot_rhigh) |
+
+The preamps stay on through the search and only the latch is clocked, so
+the comparator's offset is the same in both phases to within the bench's
+resolution, and the phases' trips differ by at most 6 uV in any sample.
 
 ## CPU time
 
