@@ -44,7 +44,7 @@ LATCH_CLOCK = "v(xdut.clk_cmp)"
 SENSOR = ("v(xdut.node_a)", "v(xdut.node_b)")
 
 
-def calibration_deck(here):
+def calibration_deck(here, repeat=False):
     if not COSIM.is_file():
         raise common.BenchError(f"{COSIM} is missing, run make cosim")
     params = {"vsup": here.vdd, "iref": here.iref, "tramp": f"{RAMP_S:g}", "tclock": f"{CLOCK_S:g}",
@@ -53,30 +53,17 @@ def calibration_deck(here):
     model = f'.model sar_ctrl d_cosim simulation="{COSIM}" delay=500p'
     saved = ["v(clk)", "v(done)", "v(vdd)", "i(vsupply)", "v(rfout)", "v(sense_en)", "v(chop)", "v(cmp)",
              *(f"v(code{bit})" for bit in range(BITS)), LATCH_CLOCK, *SENSOR]
-    # ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices. xtrtol keeps 7 up to the
-    # last idle period, which cuts the power-up's time points by a third, and the tone runs at 1,
-    # since its gain read 0.2 dB low at 7. Two of fifty runs stopped on a time step too small at a
-    # clock edge before the search, at trtol 1 as well, and passed with a largest step of 2 ns. A run
-    # that stops is therefore made again that way, and ngspice() accepts the stop only where that
-    # repeat follows it.
-    control = [
-        "set xtrtol=7",
-        "save " + " ".join(saved),
-        f"stop when time > {IDLE_WINDOWS[1][0]:g}",
-        f"tran 0.1n {STOP_S:g} 0 5n",
-        "unset xtrtol",
-        "delete all",
-        "resume",
-        "let reached = time[length(time) - 1]",
-        f"if reached < {STOP_S - 1e-9:g}",
-        f"echo {common.RETRY_MARK} after a stop at $&reached",
-        "reset",
-        "save " + " ".join(saved),
-        f"tran 0.1n {STOP_S:g} 0 2n",
-        "end",
-        f"write {here.folder}/calibration.raw",
-    ]
-    return common.deck(here, "calibration", "tb_calibration.sp", params, control, extra=[model])
+    if repeat:
+        control = ["save " + " ".join(saved), f"tran 0.1n {STOP_S:g} 0 2n"]
+    else:
+        # ngspice lowers trtol from 7 to 1 for a circuit with XSPICE devices. xtrtol keeps 7 up to
+        # the last idle period, which cuts the power-up's time points by a third, and the tone runs
+        # at 1, since its gain read 0.2 dB low at 7.
+        control = ["set xtrtol=7", "save " + " ".join(saved), f"stop when time > {IDLE_WINDOWS[1][0]:g}",
+                   f"tran 0.1n {STOP_S:g} 0 5n", "unset xtrtol", "delete all", "resume"]
+    control.append(f"write {here.folder}/calibration.raw")
+    name = "calibration_repeat" if repeat else "calibration"
+    return common.deck(here, name, "tb_calibration.sp", params, control, extra=[model])
 
 
 def code_lines():
@@ -86,9 +73,7 @@ def code_lines():
 
 def sweep_deck(here):
     # A dc sweep of the code with the clock held low, so the comparator takes no part. Each point
-    # starts from the last, which takes half the iterations of separate operating points. At -40 C
-    # leakage leaves some nodes all but floating and the solver spent 107 s repivoting; 1 pA a volt
-    # from every node to ground keeps its pivots and moves node a less node b by under 0.1 uV.
+    # starts from the last, which takes half the iterations of separate operating points.
     params = {"vsup": here.vdd, "iref": here.iref, "code": 0, "sense": 1, "chop": 0}
     control = []
     for chop in (0, 1):
@@ -103,7 +88,7 @@ def sweep_deck(here):
             "let index = index + 1",
             "end",
         ]
-    return common.deck(here, "sweep", "tb_fixed_code.sp", params, control, extra=[".option rshunt=1e12"])
+    return common.deck(here, "sweep", "tb_fixed_code.sp", params, control)
 
 
 def parse_sweep(log):
@@ -171,7 +156,16 @@ def settling(trials, sweeps, codes):
 
 
 def power_up(here):
-    log = common.ngspice(calibration_deck(here))
+    # Two of fifty runs stopped on a time step too small at a clock edge before the search, at trtol
+    # 1 as well, and passed with a largest step of 2 ns. A run that stops is made again that way, in
+    # a fresh ngspice, because the controller's d_cosim state outlives an ngspice reset.
+    try:
+        log = common.ngspice(calibration_deck(here))
+    except common.BenchError as error:
+        if "simulations aborted" not in str(error):
+            raise
+        log = (here.folder / "calibration.log").read_text()
+        log += common.ngspice(calibration_deck(here, repeat=True))
     if "d_cosim" in log.lower() and "fail" in log.lower():
         raise common.BenchError("the controller library did not load")
     plot = raw.find_plot(raw.read(here.folder / "calibration.raw"), "transient")

@@ -294,11 +294,9 @@ def run():
     params = {"vsup": here.vdd, "iref": here.iref, "code": 32, "sense": 1, "chop": 0}
     settle = here.folder / "chop_step.raw"
     # alter rather than alterparam and reset, so that the netlist is parsed once, and straight to
-    # gmin stepping, which every operating point here needs. With the sensor off at -40 C leakage
-    # leaves some nodes all but floating, and the power-down run's operating point failed in 22 of
-    # 30 samples at ss_cold_rlow; 1 pA a volt from every node to ground gives it a solution.
+    # gmin stepping, which every operating point here needs
     path = common.deck(here, "sensor_transfer", "tb_sensor.sp", params, control(devices, here.vdd, settle),
-                       extra=[".option noopiter rshunt=1e12"])
+                       extra=[".option noopiter"])
     log = common.ngspice(path)
 
     figures = read_figures(log)

@@ -58,9 +58,9 @@ def run():
     result["cpu_s"] = common.cpu_seconds(log)
     result["ngspice_s"] = common.ngspice_seconds(log)
     common.report(result)
+    # the pass codes are judged by rows, so that a pass that runs to an end of the dac gives a figure
     if args.code is None:
-        for value in (code, result["code_pass_low"], result["code_pass_high"]):
-            common.check_code(value)
+        common.check_code(code)
 
 
 if __name__ == "__main__":

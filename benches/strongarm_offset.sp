@@ -31,11 +31,11 @@ Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 
-* tail bias from the iref line of bias_ref
+* tail bias from the pmos line of bias_ref
 Iref vdd_bias iref {iref}
 Xbias iref vbp vdd_bias 0 bias_ref
 
-* clock through the logic_io path, one 50 ns high phase a trial
+* clock through an and2 and the buf_4 of logic_io, one 50 ns high phase a trial
 Vclk clk_in 0 PULSE(0 {vdd*clock_on} {t_first} 0.2n 0.2n 50n {period})
 
 * Breakpoints from 2 ns before each rising edge keep the time step short into the edge.

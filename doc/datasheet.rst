@@ -321,11 +321,12 @@ the clocked comparator, the sensed gm's sigma is 2.24% of its mean at tt
 and 2.68% at ss_hot_rlow, against the 2.5% budget, which the hot corner
 misses with the comparator's offset.
 
-The comparator's input offset sigma over 10 mismatch samples, with its
-inputs 0.065 V and 0.165 V below vdd, is 0.232 and 0.239 mV at tt and
-0.282 and 0.286 mV at ss_cold_rlow, within 0.4 LSB of the sensor signal
-(0.45 and 0.29 mV), and 0.385 and 0.405 mV at ss_hot_rlow, above its
-0.34 mV. That row is not met and stands in ``signoff/pending``.
+The comparator's trip sigma over 50 mismatch samples at every locked
+corner (``make offset-record``, outside CI, from commit 0aa98b6) is 0.32
+to 0.43 mV in either phase, against 1 mV, and the offset that reaches the
+code, half the difference of its trips in the two phases, is at most
+0.0009 mV, against 0.29 to 0.45 mV by corner. A 10 uV input is decided
+within 1.7 ns of the clock.
 
 .. list-table:: Model (``model`` bench, same run)
    :header-rows: 1

@@ -647,8 +647,15 @@ at ss_cold_rlow, and at the crossing ss_cold_rhigh_lv, because the
 operating point of its power-down run (sensor off, trouble at node iref)
 failed in every method ngspice has. With the sensor and the comparator off
 at -40 C, leakage leaves some nodes all but floating. ``.option
-rshunt=1e12`` in that deck gives them a solution, and the failed sample 1
-then gave the same figures as the runs that had passed.
+rshunt=1e12`` in that deck gave them a solution, and the failed sample 1
+then gave the same figures as the runs that had passed. The clean-clone CI
+run of 00c0793 then stopped the same way in ``sparam_fixed`` at
+ss_cold_rlow and in ``retrim`` at ss_hot_rlow, whose held code is measured
+at -40 C, both with the sensor off. The option now stands in the
+``[spice]`` options of ``signoff/narrowgm.toml`` for every bench, and the
+two runs pass. It adds about 20 pA to the comparator's clock-low current at
+ss_cold_rlow (0.000096 uA against 0.000073 uA) and moves no other figure
+that a row reads.
 
 Sensed-gm figures lost between analyses
 ---------------------------------------
@@ -658,3 +665,24 @@ phase's operating points and printed them at the end, by which time later
 analyses had hidden them, so every sample stopped on ``&trip_below_mv: no
 such variable``. The figures are now made before the first analysis, in
 the const plot, with the other vectors the bench keeps.
+
+Power-up repeat inherited the controller's state
+------------------------------------------------
+
+The first repeat of a stopped power-up ran ``reset`` and a second ``tran``
+in the same ngspice. In the clean-clone CI run of 00c0793, tt sample 6
+stopped as expected, but its repeat found the first comparator firing at
+code 0, because the controller's d_cosim state outlives an ngspice reset,
+and the bench failed on the search's order. The repeat is now a second
+deck in a fresh ngspice.
+
+Sensor fault caught by no measured row
+--------------------------------------
+
+The planted fault that leaves the Icmp branch on node A with chop high was
+first aimed at ``main_gain_typical``. Under it the second pass ends on code
+0 and the calibration bench stops, since its chopped sweep finds no
+crossing in that phase, and signoff counts a fault as caught only where a
+row goes from a measured pass to a fail. ``sparam`` now reports the two
+pass codes and leaves them to rows ``trim_pass_low`` and ``trim_pass_high``
+(1 to 62 at every corner and sample), and the fault is aimed at the second.

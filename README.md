@@ -526,7 +526,7 @@ could make, which signoff applies to a copy of the project:
 | `replicas_outside` | the input rows drawn in the old order, MA MA MB MB outside the ten M1 units | rows `replica_a_second_moment` and `replica_b_second_moment` of `signoff/core.toml` (639.9% and 319.9% against 1%) |
 | `icmp_sink_one_finger_short` | the Icmp sink drawn with 65 iref diode fingers instead of 66 | row `sensor_ratio` at every corner (Icmp / Istep 48.92 to 49.34) |
 | `rl_half_length` | RL drawn with half its length, about 98 ohm | row `s21` at every corner (11.32 to 11.97 dB); the model's S21 falls with the transistors' (11.83 against 11.67 dB at tt, `signoff sim` of the patched copy before the sensor's step grew), because the model reads RL from lna_passives |
-| `icmp_branch_on_node_a` | the phase-2 chop switch of the Icmp branch wired to drain_a, so Icmp stays on node A with chop high | row `main_gain_typical`: the calibration bench finds no phase-2 crossing and fails (`signoff sim` of the patched copy at tt) |
+| `icmp_branch_on_node_a` | the phase-2 chop switch of the Icmp branch wired to drain_a, so Icmp stays on node A with chop high | row `trim_pass_high`: the trim's second pass ends on code 0 |
 | `trial_bit_kept_on_cmp_high` | the controller keeps the trial bit when cmp is high | row `logic_failures` (656 failed checks in a run of the patched copy) |
 | `pass_two_not_inverted` | pass 2 uses the comparator's decision without inverting it | row `logic_failures` (370 failed checks in a run of the patched copy) |
 
