@@ -192,12 +192,12 @@ Characteristics
 ---------------
 
 Unless a row says otherwise, the figures are from ``signoff run
-signoff/narrowgm.toml`` in the clean-clone CI run of commit e06b84b,
+signoff/narrowgm.toml`` in the clean-clone CI run of commit ad2db23,
 whose circuits, benches and core are those of this release, on the
 **extracted core**: lna_core is Magic's capacitance
 extraction of the drawn core, one device a finger, and every other block
 is its schematic with estimated wire loads. Each corner is trimmed by the
-SAR search through the transistor comparator. The model rows are from the
+chopped SAR search through the transistor comparator. The model rows are from the
 Verilog-A model, fitted at each corner in the same run.
 
 .. list-table:: Corners
@@ -272,7 +272,7 @@ Verilog-A model, fitted at each corner in the same run.
      - 2.23
      - 1.43
      - 1.49
-     - 2.29
+     - 2.28
    * - S11 at 1.5 GHz (dB), at most -7
      - -29.4
      - -23.4
@@ -286,17 +286,23 @@ Verilog-A model, fitted at each corner in the same run.
      - 5.59
      - 4.30
    * - calibration cycles, at most 80
-     - 31
-     - 31
-     - 31
-     - 31
-     - 31
-   * - code against the exhaustive sweep (LSB), at most 1
+     - 61
+     - 61
+     - 61
+     - 61
+     - 61
+   * - code against the chopped static sweep (LSB), at most 1
      - 0
      - 0
      - 0
      - 0
      - 0
+   * - first decision of each pass against the static sweep (LSB)
+     - 0.008
+     - 0.034
+     - 0.005
+     - 0.004
+     - 0.052
    * - tone gain after calibration (dB)
      - 14.05
      - 14.45
@@ -305,21 +311,21 @@ Verilog-A model, fitted at each corner in the same run.
      - 13.70
    * - sensor and comparator current, sense_en low (uA)
      - 0.003
-     - 0.125
+     - 0.202
      - 0.0001
      - 0.003
-     - 0.816
+     - 0.930
 
 Power after calibration is 5.16 mW at tt (at most 10 mW). Over the 10
-mismatch samples at tt, the trimmed S21 lies from 14.01 to 14.26 dB with
-codes 19 to 23, every SAR code equals its sweep's code, and the search
-takes 31 cycles. With the thresholds of M1 and the
-replicas raised 60 mV at tt, the re-trimmed S21 moves by 0.08 dB, against
-3.61 dB lost on the fixed code (stretch row, at most 1 dB). Over 30
-mismatch samples (``make sensor-mismatch``, outside CI), taken through
-the clocked comparator, the sensed gm's sigma is 2.24% of its mean at tt
-and 2.68% at ss_hot_rlow, against the 2.5% budget, which the hot corner
-misses with the comparator's offset.
+mismatch samples at tt, the trimmed S21 lies from 14.13 to 14.26 dB with
+codes 19 to 23, every code lies within 1 LSB of its chopped static sweep,
+and the search takes 61 cycles. With the thresholds of M1 and the replicas
+raised 60 mV at tt, the re-trimmed S21 moves by 0.08 dB, against 3.61 dB
+lost on the fixed code (stretch row, at most 1 dB). Over 30 mismatch
+samples at tt, ss_hot_rlow and ss_cold_rlow (``make sensor-mismatch``,
+outside CI, from commit 83bd613), taken through the chopped search and the
+clocked comparator, the sensed gm's sigma is 0.71%, 0.58% and 0.82% of its
+mean, against 1.0%, where either phase alone spreads by 2.2% to 3.2%.
 
 The comparator's trip sigma over 50 mismatch samples at every locked
 corner (``make offset-record``, outside CI, from commit 0aa98b6) is 0.32
@@ -348,9 +354,9 @@ within 1.7 ns of the clock.
      - 2.09 / 2.23
      - 1.34 / 1.43
      - 1.38 / 1.49
-     - 2.12 / 2.29
+     - 2.12 / 2.28
    * - IIP3 from the model (dBm), stretch, at least -10
-     - 0.82
+     - 0.81
      - 10.04
      - 7.54
      - -2.28
@@ -362,13 +368,14 @@ within 1.7 ns of the clock.
    * - Figure
      - Result
    * - failed checks of the controller bench around the model
-     - 0 of 27 cases, two searches each, and both stuck comparators
+     - 0 of 27 cases with comparator and sensor offsets of 3 LSB or more,
+       two searches each, and both stuck comparators
    * - unknown outputs in the Icarus reset test
      - 0
    * - route violations
      - 0
    * - worst slack at 1.08 V 125 C / 1.32 V -40 C, 5% derate
-     - 0.51 ns / 0.18 ns (hold)
+     - 0.54 ns / 0.19 ns (hold)
 
 Curves
 ------
@@ -415,11 +422,11 @@ centroids lie within 0.25 um of M1's and their second moments within
 Verification status
 -------------------
 
-``signoff run signoff/core.toml`` gave SIGNOFF PASS and ``signoff run
-signoff/narrowgm.toml`` SIGNOFF OPEN in the CI run named above, and only
-SIGNOFF PASS is signed off. Every locked row is met. ``signoff/pending``
-lists what is still missed: the comparator's offset sigma at ss_hot_rlow
-(two project rows), the sensed gm's sigma at ss_hot_rlow, a comparator
-bench that stops at one crossing, and the CPU time of a calibration run
-(431 to 543 s in the CI run of 5492008 against the plan's 240 s), with
+``signoff run signoff/core.toml`` and ``signoff run signoff/narrowgm.toml``
+both gave SIGNOFF PASS in the CI run named above, and only SIGNOFF PASS is
+signed off. Every locked row is met. The project's own list
+``signoff/pending`` holds what is still missed outside signoff's checks:
+the CPU time of a calibration run at ff_cold_rhigh and of the one run that
+is made again after a stop at trtol 7, and the sensor and comparator off
+current of 1.007 uA at two hot high-supply crossings against 1 uA, with
 their attempts in ``doc/failures.rst``.

@@ -686,3 +686,24 @@ crossing in that phase, and signoff counts a fault as caught only where a
 row goes from a measured pass to a fail. ``sparam`` now reports the two
 pass codes and leaves them to rows ``trim_pass_low`` and ``trim_pass_high``
 (1 to 62 at every corner and sample), and the fault is aimed at the second.
+
+Calibration run over its CPU budget
+-----------------------------------
+
+The calibration run's 240 s budget was missed before this revision (431 to
+543 s in the CI run of 5492008). Attempts in this revision, each timed at
+tt with ``signoff sim ... calibration``:
+
+1. The chopped search of 61 cycles with the cut-back comparator, whose
+   latch alone is clocked and only in the decision cycles, and a
+   reference of 128 operating points: 345 s, 235 s of it in the power-up.
+   The power-up's points now gather at the clock edges, about 110 a quiet
+   cycle, because each edge switches the clock-gating cell.
+2. The reference as two dc sweeps of one code source: 273 s. At -40 C the
+   sweep needs far more iterations.
+3. The power-up at trtol 7 up to the tone: 203 s.
+
+In the clean-clone CI run of ad2db23 a run took 168 to 214 s at four
+corners and nine samples, 289 s at ff_cold_rhigh, whose sweep took 109 s,
+and 293 s for the sample that stops at trtol 7 and is made again. Those
+two stand in ``signoff/pending``.

@@ -107,4 +107,4 @@ def test_offset_bench_prints_every_figure_its_rows_read():
     for row in offset_rows:
         assert row["samples"] == 10 and len(row["corners"]) == 1 and row["reason"]
     for row in raw_rows:
-        assert row["samples"] == 10 and "corners" not in row
+        assert row["samples"] == 10 and set(row["corners"]) == corners and row["reason"]

@@ -53,10 +53,10 @@ sensor and comparator are powered down.
 ## Results
 
 The figures below were made by `signoff run signoff/narrowgm.toml` in the
-`.ci/run` of commit e06b84b on a clean clone on 2026-12-25, whose circuits,
-benches and core are those of this release.
-In every run lna_core is the netlist that Magic extracted from the drawn
-core (capacitance only, one device a finger), and the other blocks are
+`.ci/run` of commit ad2db23 on a clean clone on 2026-12-25, whose
+circuits, benches and core are those of this release. In every run
+lna_core is the netlist that Magic extracted from the drawn core
+(capacitance only, one device a finger), and the other blocks are
 schematics with estimated wire loads. signoff labels these rows "met on
 the schematic" because of those other blocks. The corners are the locked
 ones (tt, ss_hot_rlow, ss_cold_rlow, ff_cold_rhigh, ff_hot_rhigh), and the
@@ -64,25 +64,27 @@ mismatch run is 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst corner | Mismatch run |
 |---|---|---|---|---|
-| S21 at 1.5 GHz, trimmed | at least 12 dB | 14.10 dB | 13.63 dB (ff_cold_rhigh) | 14.01 to 14.26 dB |
+| S21 at 1.5 GHz, trimmed | at least 12 dB | 14.10 dB | 13.63 dB (ff_cold_rhigh) | 14.13 to 14.26 dB |
 | S21 below typical, corners and mismatch | at most 1.5 dB | | 0.48 dB | |
 | S21 above typical, corners and mismatch | at most 1.5 dB | | 0.40 dB | |
-| S21 spread with the code fixed at 20 (uncalibrated) | printed | | 1.69 dB (ss_hot_rlow at 12.41 dB, ff_cold_rhigh at 15.30 dB) | 13.84 to 14.24 dB |
-| NF at 1.5 GHz, 290 K source | at most 4.0 dB | 1.81 dB | 2.29 dB (ff_hot_rhigh) | |
+| S21 spread with the code fixed at 20 (uncalibrated) | printed | | 1.69 dB (ss_hot_rlow at 12.41 dB, ff_cold_rhigh at 15.30 dB) | 13.90 to 14.29 dB |
+| NF at 1.5 GHz, 290 K source | at most 4.0 dB | 1.81 dB | 2.28 dB (ff_hot_rhigh) | |
 | S11 at 1.5 GHz | at most -7 dB | -29.4 dB | -23.4 dB (ss_hot_rlow) | |
-| S11 minimum (project row at tt) | 1.45 to 1.55 GHz | 1.515 GHz | 1.511 to 1.519 GHz over the corners | |
+| S11 minimum (project row at tt) | 1.45 to 1.55 GHz | 1.515 GHz | | |
 | Rollet K, 0.1 to 10 GHz | above 1 | 5.3 | 4.3 (ff_hot_rhigh) | |
-| calibration cycles, reset release to done | at most 80 | 31 | 31 | 31 |
-| code against the exhaustive sweep | at most 1 LSB | 0 | 0 | 0 |
+| each pass code of the trim (project rows) | 1 to 62 | 20, 20 | 9 to 43 | 17 to 24 |
+| calibration cycles, reset release to done | at most 80 | 61 | 61 | 61 |
+| code against the chopped static sweep | at most 1 LSB | 0 | 0 | 0 or 1 |
+| first decision of each pass against the static sweep (project row) | at most 0.1 LSB | 0.008 LSB | 0.052 LSB (ff_hot_rhigh) | at most 0.009 LSB |
 | 1.5 GHz tone gain after calibration | at least 12 dB | 14.05 dB | 13.59 dB (ff_cold_rhigh) | |
 | power after calibration | at most 10 mW | 5.16 mW | | |
 | S21 change after a 60 mV threshold shift, re-trimmed (stretch) | at most 1 dB | 0.08 dB (3.61 dB lost on the fixed code) | | |
 | S21, model against transistors at the trimmed code (model) | at most 0.5 dB | 0.16 dB | 0.16 dB (tt); 0.05 to 0.10 dB elsewhere | |
-| IIP3 from the model (stretch) | at least -10 dBm | 0.82 dBm | -2.28 dBm (ff_cold_rhigh) | |
+| IIP3 from the model (stretch) | at least -10 dBm | 0.81 dBm | -2.28 dBm (ff_cold_rhigh) | |
 | controller bench around the model, failed checks | 0 | 0 | | |
 | unknown controller outputs in the Icarus reset test | 0 | 0 | | |
 | route violations of sar_ctrl | 0 | 0 | | |
-| worst setup or hold slack of sar_ctrl, 5% derate, slow / fast Liberty | at least 0 ns | | 0.51 ns / 0.18 ns (hold) | |
+| worst setup or hold slack of sar_ctrl, 5% derate, slow / fast Liberty | at least 0 ns | | 0.54 ns / 0.19 ns (hold) | |
 
 The model rows come from the Verilog-A model, fitted at each corner by the
 `model` bench (below), and the controller and flow rows from the `logic`
@@ -90,40 +92,46 @@ and `flow` benches, all in the same run.
 
 The trimmed code is 20 at tt, 43 at ss_hot_rlow, 33 at ss_cold_rlow, 9 at
 ff_cold_rhigh and 16 at ff_hot_rhigh, and 19 to 23 over the mismatch
-samples, so every corner is at least 9 codes from either end of the DAC.
-The drift case trims to code 52. The SAR code equals the exhaustive
-sweep's code at every corner and sample. The supply current of the two
-clock periods before the tone, 0.6 us after done, differs by at most
-0.077% (ff_hot_rhigh, 0.014% at ss_hot_rlow), against the bench's 0.5%
-limit, since the iref line is charge-balanced at the sensor's power-down.
-With the cascodes in 5 um fingers M1 has about 0.6% more gm at a given
-code, so the tt trim lands one code lower than before (20 against 21) and
-S21 at tt reads 0.12 dB lower, a quantisation step. With the code fixed at
-20 the old and new cores give the same 14.10 dB.
+samples. Without mismatch both passes end on the same code. Over the
+samples the two pass codes lie up to 4 codes apart at tt, because each
+carries the replicas', the loads' and the comparator's offsets with
+opposite signs, and their mean lands within 1 LSB of the chopped static
+sweep, which combines the two phases' crossings by the same rounding. The
+drift case trims to code 52. The supply current of the two clock periods
+before the tone, 0.6 us after done, differs by at most 0.12%, against the
+bench's 0.5% limit.
 
 ### Block benches
 
-The same run gives the block rows of the project's own budgets.
+The same run gives the block rows of the project's own budgets. Every
+sensor row holds in both phases, with the same figures to the digits shown
+at every corner, since without mismatch the two phases are mirror images.
 
 | Block row | Budget | Result (worst corner) |
 |---|---|---|
 | DAC DNL, corners / mismatch | at most 0.5 LSB | 0.004 LSB (ss_cold_rlow) / 0.108 LSB |
 | DAC unit VDS - Vdsat at code 63 | above 0 | 0.151 V (ss_hot_rlow) |
-| replica and cascode VDS - Vdsat at code 63 | above 0 | 0.057 V (ff_hot_rhigh) |
-| sensor signal at the crossing | at least 0.4 mV per LSB | 0.73 mV (ss_cold_rlow) |
-| Icmp / Istep | 49.5 to 50.5 | 49.66 (ff_cold_rhigh) to 50.09 (ss_cold_rlow) |
-| replica drain against the M1 drain | at most 50 mV | 43.4 mV (ff_hot_rhigh) |
-| vbias step at sensor power-down | at most 0.5 mV | 0.089 mV (ff_hot_rhigh) |
-| sensor current, sense_en low | at most 1 uA with the comparator | 0.723 uA (ff_hot_rhigh) |
-| comparator current, clock held low | | 0.093 uA (ff_hot_rhigh) |
-| sensor and comparator together | at most 1 uA | 0.816 uA (ff_hot_rhigh) |
-| comparator offset sigma at tt, inputs at vdd - 0.065 V / vdd - 0.165 V | at most 0.45 mV | 0.232 mV / 0.239 mV (10 samples) |
-| comparator offset sigma at ss_cold_rlow, same inputs | at most 0.29 mV | 0.282 mV / 0.286 mV (10 samples) |
-| comparator offset sigma at ss_hot_rlow, same inputs | at most 0.34 mV | 0.385 mV / 0.405 mV (10 samples), not met, in `signoff/pending` |
+| replica and cascode VDS - Vdsat at code 63, each phase | above 0 | 0.057 V (ff_hot_rhigh) |
+| Istep source, Istep sink, Icmp cascode and mirror VDS - Vdsat at the crossing, each phase | above 0 | 0.021 V (ff_hot_rhigh) |
+| sensor signal at the crossing, each phase | at least 0.4 mV per LSB | 0.73 mV (ss_cold_rlow) |
+| Icmp / Istep, each phase | 49.5 to 50.5 | 49.69 (ff_cold_rhigh) to 50.12 (ss_cold_rlow) |
+| replica drain against the M1 drain, each phase | at most 50 mV | 43.3 mV (ff_hot_rhigh) |
+| vbias step at sensor power-down, each phase | at most 0.5 mV | 0.060 mV (ff_hot_rhigh) |
+| sensor current, sense_en low | at most 1 uA with the comparator | 0.819 uA (ff_hot_rhigh) |
+| comparator current, clock held low, sense_enb high | | 0.111 uA (ff_hot_rhigh) |
+| sensor and comparator together | at most 1 uA | 0.930 uA (ff_hot_rhigh) |
+| comparator trip sigma in each phase, inputs at vdd - 0.065 V and vdd - 0.165 V | at most 1 mV | 0.44 mV over 10 samples at tt; 0.32 to 0.43 mV over 50 samples at every corner in `records/comparator_offset.txt` |
+| offset that reaches the code, half the difference of the two phases' trips, sigma of 10 samples at each corner, both common modes | 0.45 mV at tt and the ff corners, 0.34 mV at ss_hot_rlow, 0.29 mV at ss_cold_rlow | at most 0.00085 mV |
+| comparator decision at 10 uV | at most 45 ns | 1.62 ns (ss_hot_rlow) |
 
 The offset limits are 0.4 LSB of the sensor signal at each corner (0.72,
-0.85 and 1.13 mV a code at ss_cold_rlow, ss_hot_rlow and tt), which leaves
-the comparator 0.91% of gm inside the 2.5% sensed-gm budget. The inputs
+0.85 and 1.13 mV a code at ss_cold_rlow, ss_hot_rlow and tt). They judge
+the offset that reaches the code, the mean of the comparator's trips in
+the two phases taken with the signal's sign, with the source conditions
+that the sensor gives in each (the Icmp branch's switch on one input, then
+on the other) and the search's trial pattern (one strobed decision every
+400 ns, each after one of the other sign). The raw trip in each phase must
+stay under 1 mV so that each pass code stays inside the DAC. The inputs
 are held at the two ends of the common-mode range that the sensor gives
 over the corners, 0.065 V below vdd at ff_cold_rhigh to 0.165 V below it
 at ss_hot_rlow.
@@ -131,36 +139,34 @@ at ss_hot_rlow.
 A capacitance-only extraction changes no DC current, so the sensor's
 operating point on the extracted core equals the schematic's. At the
 crossing of node A and node B (`sensor_transfer`, the first code at which
-node A is above node B; the search keeps the code below it at every
-corner) it reads:
+gm reads above target; the search keeps the code below it at every
+corner) it reads, with chop low:
 
 | Figure | ss_hot_rlow | ff_hot_rhigh | ss_cold_rlow | tt | ff_cold_rhigh |
 |---|---|---|---|---|---|
-| crossing code | 44 | 17 | 34 | 21 | 10 |
-| node A / node B (V) | 0.9167 / 0.9161 | 0.9556 / 0.9553 | 0.9897 / 0.9893 | 1.1055 / 1.1053 | 1.2544 / 1.2530 |
+| crossing code, each phase | 44 | 17 | 34 | 21 | 10 |
+| node A / node B (V) | 0.9167 / 0.9161 | 0.9556 / 0.9553 | 0.9897 / 0.9893 | 1.1055 / 1.1053 | 1.2544 / 1.2531 |
 | VDS - Vdsat of MA / MB (V) | 0.312 / 0.248 | 0.447 / 0.359 | 0.320 / 0.250 | 0.496 / 0.416 | 0.671 / 0.568 |
-| VDS - Vdsat of the MA / MB cascodes (V) | 0.241 / 0.264 | 0.148 / 0.186 | 0.416 / 0.435 | 0.316 / 0.346 | 0.339 / 0.375 |
+| VDS - Vdsat of the MA / MB cascodes (V) | 0.241 / 0.264 | 0.148 / 0.187 | 0.416 / 0.435 | 0.316 / 0.347 | 0.339 / 0.375 |
 | least VDS - Vdsat at code 63 (V) | 0.206 | 0.057 | 0.189 | 0.268 | 0.279 |
-| replica drain offset from M1's drain (mV) | 34.4 | 43.4 | 27.7 | 35.1 | 40.1 |
-| Istep (uA) / Icmp / Istep | 23.34 / 50.07 | 28.98 / 49.99 | 23.13 / 50.09 | 26.59 / 49.92 | 30.14 / 49.66 |
-| gate step (mV) | 53.5 | 81.0 | 51.6 | 66.4 | 82.0 |
+| replica drain offset from M1's drain (mV) | 34.3 | 43.3 | 27.7 | 35.1 | 40.1 |
+| Istep (uA) / Icmp / Istep | 23.33 / 50.08 | 28.96 / 50.00 | 23.11 / 50.12 | 26.57 / 49.94 | 30.12 / 49.69 |
+| gate step (mV) | 53.5 | 81.0 | 51.6 | 66.4 | 81.9 |
 | signal (mV per LSB) | 0.86 | 1.72 | 0.73 | 1.14 | 1.51 |
+| node A less node B settled after chop steps (ns, to 0.1 LSB) | 5.6 | 5.5 | 3.9 | 4.4 | 4.2 |
 
-The step follows the rppd corner, temperature and iref, as it must, since
-the target is gm = k / R_step. The cascodes in 5 um fingers leave less
-room at code 63 at ff_hot_rhigh (0.057 V against 0.071 V before), because
-the wider fingers lower MAC's VDS - Vdsat.
+With chop high the figures of MA and MB, and of node A and node B, trade
+places. The step follows the rppd corner, temperature and iref, as it
+must, since the target is gm = k / R_step. The chop's own step settles
+within 6 ns at the crossing code, well inside the four cycles that the
+controller waits, which also cover the return of the code to 32.
 
-The comparator bench (`strongarm_offset`) found a nominal offset of 4 uV,
-the resolution of its search, at every corner. A 0.2 mV input is decided
-9.6 to 13.6 ns after the clock rises, inside the 50 ns high phase and
-before the trials read the decision 17.55 ns after the clock's mid-rise.
-The latch fires 8.1 to 10.5 ns after the clock. Each stage of the
-comparator runs at about six times iref through a tail mirror whose gate
-line is filtered by 20 kohm and 12 pF, and the clock's charge moves that
-line at the iref pin by at most 1.7 mV in the bench (ss_hot_rlow), where
-the line carries bias_ref alone; in the whole circuit the sensor's
-mirrors load it further.
+The comparator bench (`strongarm_offset`) found each phase's trip at
+every corner within 2 uV of zero without mismatch, and a 10 uV input
+decided 0.6 to 1.6 ns after the clock rises, inside the 50 ns high phase.
+The preamps draw 2 iref a stage through tails that mirror a diode of the
+comparator's own, and the kick of a decision on the PMOS line that also
+biases the DAC is under 1 uV.
 
 ## Drawn core
 
@@ -256,11 +262,11 @@ trimmed code, and finds IIP3 from two-tone transients of the model at
 
 | Corner | Code, transistors / model | S21, model / transistors | NF, model / transistors | IIP3 (model) |
 |---|---|---|---|---|
-| tt | 20 / 20 | 14.26 / 14.10 dB | 1.67 / 1.81 dB | 0.82 dBm |
+| tt | 20 / 20 | 14.26 / 14.10 dB | 1.67 / 1.81 dB | 0.81 dBm |
 | ss_hot_rlow | 43 / 42 | 14.55 / 14.50 dB | 2.09 / 2.23 dB | 10.04 dBm |
 | ss_cold_rlow | 33 / 33 | 14.44 / 14.33 dB | 1.34 / 1.43 dB | 7.54 dBm |
 | ff_cold_rhigh | 9 / 9 | 13.56 / 13.63 dB | 1.38 / 1.49 dB | -2.28 dBm |
-| ff_hot_rhigh | 16 / 17 | 13.84 / 13.76 dB | 2.12 / 2.29 dB | 2.60 dBm |
+| ff_hot_rhigh | 16 / 17 | 13.84 / 13.76 dB | 2.12 / 2.28 dB | 2.60 dBm |
 
 These are from the `model` bench of the CI run named under Results.
 
@@ -426,54 +432,53 @@ resolution, and the phases' trips differ by at most 6 uV in any sample.
 
 Process CPU time of one run, as the bench reads it from the operating
 system, over every corner and sample of the clean-clone `.ci/run` of
-commit 5492008 (the same circuits and benches as the run named under
-Results, which gave the same figures), each run on one thread with the
-other seven cores busy with runs of their own. The two decks were timed
-apart, at tt, by `signoff sim` of e06b84b.
+commit ad2db23 named under Results, each run on one thread with the other
+seven cores busy with runs of their own. The two decks print no CPU time
+and were timed apart at tt, as the user time of `signoff sim` running
+each alone.
 
 | Run | Time | Budget |
 |---|---|---|
-| calibration (power-up transient 224 to 290 s, then the 64-code sweep) | 431 to 543 s | 4 CPU minutes, not met |
-| sparam (six SAR trials, .sp and .noise) | 30 to 41 s | 2 CPU minutes |
-| sparam_fixed | 3.9 to 8.6 s | |
-| model (block runs, fits, transistor trim and the model) | 55 to 76 s | |
-| retrim | 71 to 84 s | |
-| drift | 68 s | |
-| sensor_transfer | 21 to 25 s | |
-| logic (27 cases and the reset test) | 6.5 s | |
-| strongarm_offset (one clock edge a trial, two common modes) | 16 s at tt | |
-| dac_dnl (64 operating points) | 5.1 s at tt | |
+| calibration (power-up transient 141 to 180 s, then the chopped static sweep) | 168 to 214 s; 289 s at ff_cold_rhigh; 293 s for tt sample 6, made again | 4 CPU minutes, not met at ff_cold_rhigh and for tt sample 6 |
+| sparam (twelve SAR trials in two passes, .sp and .noise) | 50 to 68 s | 2 CPU minutes |
+| sparam_fixed | 3.9 to 7.9 s | |
+| model (block runs, fits, transistor trim and the model) | 82 to 101 s | |
+| retrim | 117 to 132 s | |
+| drift | 124 s | |
+| sensor_transfer (both phases and the chop step) | 15 to 25 s | |
+| logic (27 cases with offsets and the reset test) | 6.0 s | |
+| strongarm_offset (four trip searches, two 10 uV trials, idle current) | 12.6 s at tt, signoff included | |
+| dac_dnl (64 operating points) | 5.2 s at tt, signoff included | |
 
-A calibration run evaluates 650 of the kit's devices (PSP transistors and
-resistors, counted in ngspice's expanded listing of the tt deck): the 470
-fingers of the extracted core, 51 devices of the comparator, 39 of the
-sensor, 64 in the logic_io standard cells, 19 in the DAC and 6 in bias_ref
-and lna_passives. Besides them it holds 98 capacitors and the controller's
-three XSPICE devices. Device evaluation is about 92% of a run, so the cost
+A calibration run evaluates 680 of the kit's devices (PSP transistors and
+resistors, counted in ngspice's expanded listing of the tt deck): the 469
+fingers of the extracted core, 90 devices in the logic_io standard cells,
+50 of the comparator, 46 of the sensor, 19 in the DAC and 6 in bias_ref and
+lna_passives. Besides them it holds 96 capacitors and the controller's
+three XSPICE devices. Device evaluation is most of a run, so the cost
 follows devices times time points.
 
-What this revision did for the calibration run, each step timed at tt:
+What this revision did for the calibration run, each step timed at tt with
+`signoff sim ... calibration`:
 
 | Step | Calibration run at tt |
 |---|---|
-| as signed off (598 core fingers, 59-cycle search) | 776 s |
-| 31-cycle search, charge-balanced iref line, shorter trials and tone window | 605 s |
-| cascodes in 5 um fingers (470 core fingers) | 424 s |
-| three-preamp comparator with iref-biased tails | 602 s |
+| three-preamp comparator clocked every cycle, 31-cycle search, 64 sweep trials (the CI run of 5492008) | 431 s |
+| chopped search of 61 cycles with the strobed, cut-back comparator, sweep of 128 operating points | 345 s |
+| sweep as two dc sweeps of the code source | 273 s |
+| power-up at trtol 7 up to the tone | 203 s |
 
-The comparator's larger stages switch at every clock edge, and a trial's
-time points gather at the clock edge, at the latch and at the falling edge,
-so the comparator that meets the offset rows at tt and ss_cold_rlow costs
-about 40% of the run. The sweep's 64 trials take about half of every run.
-`doc/failures.rst` lists the attempts, and the 240 s budget stands in
-`signoff/pending`. The whole `.ci/run` of 5492008 took 21 minutes 48 s on
-8 cores and 160 CPU minutes, within the aims of 30 minutes and 200 CPU
-minutes, and the fifteen calibration runs took 119 CPU minutes of it. The
-run of e06b84b took 30 minutes 15 s and 204 CPU minutes, because three
-calibration runs outside it shared the machine for its first 15 minutes.
-`dac_dnl` and `strongarm_offset` now run only what their rows read, so
-their 50 runs (15 and 35) take about 11 CPU minutes, where the old decks
-took 181.8 s and 157.7 s a run at tt.
+The power-up's time points gather at the edges of the 10 MHz clock, about
+110 a quiet cycle, because every edge switches the clock-gating cell of
+logic_io, and the twelve comparator firings add about 200 each. At trtol 7
+one run in 25 stopped on a time step too small at a clock edge, and is
+made again at trtol 1 with a 2 ns step, which in the CI run took 293 s
+for tt sample 6. The chopped sweep is slowest at the cold corners (61 s at
+ss_cold_rlow, 109 s at ff_cold_rhigh against 41 s at tt), where leakage
+leaves nodes nearly floating and each point needs more iterations, so
+ff_cold_rhigh took 289 s. Both misses of the 240 s budget stand in
+`signoff/pending`. The whole `.ci/run` took 19 minutes 3 s on 8 cores and
+118 CPU minutes, within the aims of 30 minutes and 200 CPU minutes.
 
 ## Set-up and use
 
@@ -490,7 +495,8 @@ compiles the model with OpenVAF and draws the core into `build/layout/lna_core.g
 
 `make sparam CORNER=ss_hot_rlow` runs one small-signal bench at one
 corner. The records outside CI are `make crossings`, `make
-sensor-mismatch`, `make retrim-pairings` and `make model-sweep`, and
+sensor-mismatch`, `make offset-record`, `make retrim-pairings` and `make
+model-sweep`, and
 `RECORD_JOBS=N` runs N samples of a mismatch record at once. `make
 flow` places and routes the controller into `build/flow`, `make
 layout-picture` draws the core's picture again, and `python3
@@ -507,15 +513,14 @@ corner and sample on the extracted core and holds each figure to the
 specification's limits. `signoff run signoff/core.toml` judges the drawn
 core alone: DRC, LVS, extraction and its own rows. The last line of a run
 is the verdict, and only SIGNOFF PASS is signed off. In the clean-clone
-`.ci/run` of commit e06b84b the verdict was SIGNOFF PASS for `core` and
-SIGNOFF OPEN for `narrowgm`, with every planted fault caught. Every part
-of the specification is built, and every locked row is met. The design is
-not signed off while `signoff/pending` holds rows: the comparator's offset
-sigma at ss_hot_rlow (0.385 and 0.405 mV against 0.34 mV, two project
-rows), the sensed gm's sigma at ss_hot_rlow (2.68% against 2.5%), the
-comparator bench that stops at the crossing ss_hot_rhigh_lv, and the CPU
-time of a calibration run, each with its best figure. Their attempts are
-in `doc/failures.rst`.
+`.ci/run` of commit ad2db23 the verdict was SIGNOFF PASS for `core` and
+SIGNOFF PASS for `narrowgm`, with every planted fault caught. Every
+part of the specification is built, and every locked row is met. The
+project's own list `signoff/pending` still holds two rows outside
+signoff's checks: the CPU time of a calibration run at ff_cold_rhigh and
+of the one run that is made again after a stop at trtol 7, and the sensor
+and comparator off current at two hot high-supply crossings, each with
+its best figure.
 
 The planted faults are patches in `tests/faults/`, each a slip a designer
 could make, which signoff applies to a copy of the project:
@@ -530,9 +535,8 @@ could make, which signoff applies to a copy of the project:
 | `trial_bit_kept_on_cmp_high` | the controller keeps the trial bit when cmp is high | row `logic_failures` (656 failed checks in a run of the patched copy) |
 | `pass_two_not_inverted` | pass 2 uses the comparator's decision without inverting it | row `logic_failures` (370 failed checks in a run of the patched copy) |
 
-In the CI run named under Results signoff caught all five: the three of
-`signoff/narrowgm.toml` with the figures above, and the two of
-`signoff/core.toml`.
+In the CI run named under Results signoff caught all seven: the five of
+`signoff/narrowgm.toml` and the two of `signoff/core.toml`.
 
 ## Benches
 
