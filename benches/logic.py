@@ -392,7 +392,7 @@ def check_search(time, waves, vdd, release, end, expected, tolerance=TOLERANCE):
         return Outcome(problems, cycles, None, passes)
     if settled != code:
         problems.append(f"the code moved from {settled} to {code} after done")
-    mean = (passes[0] + passes[1] + 1) >> 1
+    mean = common.held_code(*passes)
     if not replayed and code != mean:
         problems.append(f"the held code is {code}, not {mean} from the pass codes {passes[0]} and {passes[1]}")
     if abs(code - expected) > tolerance:

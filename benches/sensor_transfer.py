@@ -66,7 +66,7 @@ def keep(*pairs):
     return lines + [f"let {name} = $value_text_{number}" for number, (name, _) in enumerate(pairs)]
 
 
-def at_code(vdd, code):
+def at_code(code):
     return [f"let code = {code}", *calibration.code_lines(), "op"]
 
 
@@ -87,9 +87,9 @@ def sensor_device(name, kind="nmos"):
     return f"@n.xdut.xsen.{name}.nsg13_lv_{kind}"
 
 
-def probe(phase, vdd, code, readings=()):
+def probe(phase, code, readings=()):
     """Operating point at a code, keeping gm above target as diff, the code as probed and the plot's name."""
-    lines = at_code(vdd, code) + list(readings) + ['set probe_plot = "$curplot"']
+    lines = at_code(code) + list(readings) + ['set probe_plot = "$curplot"']
     lines += keep(("diff", phase.gm_above), ("probed", "code"))
     if phase.chop:
         # the chop step settles towards this phase at the phase-1 code
@@ -100,17 +100,17 @@ def probe(phase, vdd, code, readings=()):
 def range_top(phase, vdd, devices):
     s = phase.suffix
     lines = [f"alter vchop dc = {phase.chop * vdd}", "setplot const", f"let trimmed{s} = 0"]
-    lines += probe(phase, vdd, 63, top_of_range(phase, devices))
+    lines += probe(phase, 63, top_of_range(phase, devices))
     lines += ["if diff <= 0",
               f'echo "error: node {phase.rises} stays below node {phase.falls} at code 63, no crossing"',
               "set failed = 1", "end"]
     return lines
 
 
-def bisection(phase, vdd):
+def bisection(phase):
     s = phase.suffix
     lines = ["if $failed = 0", "while high - low > 1", "let middle = floor((low + high) / 2)"]
-    lines += probe(phase, vdd, "middle")
+    lines += probe(phase, "middle")
     lines += ["if diff > 0", "let high = middle", "else", "let low = middle", "let diff_below = diff", "end",
               "end", "end"]
     lines += [f"let trimmed{s} = high",
@@ -123,32 +123,32 @@ def search(phase, vdd, devices):
     """First code with gm above target, by bisection over the whole range."""
     # a crossing at code 0 ends the bisection on code 1, which fails
     lines = range_top(phase, vdd, devices) + ["let low = 0", "let high = 63", "let diff_below = 0"]
-    return lines + bisection(phase, vdd)
+    return lines + bisection(phase)
 
 
 def search_near(phase, vdd, devices):
     """First code with gm above target, found by steps that double outward from the phase-1 code."""
     lines = range_top(phase, vdd, devices) + ["let chop_known = 0", "if $failed = 0", "let low = trimmed - 1"]
-    lines += probe(phase, vdd, "low")
+    lines += probe(phase, "low")
     lines += ["if diff > 0", "let high = low", "let step = 1", "let walking = 1", "while walking > 0",
               "let low = high - step", "if low < 0", "let low = 0", "end"]
-    lines += probe(phase, vdd, "low")
+    lines += probe(phase, "low")
     lines += ["if diff > 0", "let high = low", "let step = 2 * step", "if low = 0",
               f'echo "error: node {phase.rises} is above node {phase.falls} at code 0, no crossing"',
               "set failed = 1", "let walking = 0", "end",
               "else", "let diff_below = diff", "let walking = 0", "end", "end"]
     lines += ["else", "let diff_below = diff", "let high = 63", "let step = 1", "let walking = 1",
               "while walking > 0", "let trial = low + step", "if trial >= 63", "let walking = 0", "else"]
-    lines += probe(phase, vdd, "trial")
+    lines += probe(phase, "trial")
     lines += ["if diff > 0", "let high = trial", "let walking = 0",
               "else", "let low = trial", "let diff_below = diff", "let step = 2 * step", "end",
               "end", "end", "end", "end"]
-    return lines + bisection(phase, vdd)
+    return lines + bisection(phase)
 
 
-def crossing(phase, vdd, devices):
+def crossing(phase, devices):
     s = phase.suffix
-    lines = [f"if probed = trimmed{s}", "setplot $probe_plot", "else", *at_code(vdd, f"trimmed{s}"), "end"]
+    lines = [f"if probed = trimmed{s}", "setplot $probe_plot", "else", *at_code(f"trimmed{s}"), "end"]
     lines += [f"let mv_per_lsb = ({phase.gm_above} - diff_below) * 1e3"]
     for role in REPLICAS:
         lines += worst_margin(f"worst_{role}", devices[role])
@@ -241,7 +241,7 @@ def control(devices, vdd=1.2, path="chop_step.raw"):
     lines = ["set num_threads=1", "set failed = 0", f"alter vsen dc = {vdd}"]
     for phase, finder in zip(PHASES, (search, search_near)):
         lines += ["if $failed = 0", *finder(phase, vdd, devices), "end"]
-        lines += ["if $failed = 0", *crossing(phase, vdd, devices), "end"]
+        lines += ["if $failed = 0", *crossing(phase, devices), "end"]
     lines += ["if $failed = 0", "save all", *(f"save {current}" for current in supply_currents())]
     for phase in PHASES:
         lines += powered_down(phase, vdd)
